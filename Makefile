@@ -1,0 +1,39 @@
+# illquad top-level make
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+NETLIST_CELLS = demo vdba vdba_r5
+SIGNOFF_CONFIGS = signoff/vdba.toml signoff/biquad_lp.toml
+
+.PHONY: all signoff test check-guard clean
+all: netlist layout
+
+include xschem/netlist.mk
+-include layout/layout.mk
+
+# cell dependencies
+xschem/demo_mirror.sch xschem/demo_mirror.sym: xschem/example.params
+xschem/demo.sch xschem/demo.sym: xschem/example.params xschem/demo_mirror.sym
+netlist/demo.spice: xschem/demo_mirror.sch
+xschem/cgm_ref.sch xschem/cgm_ref.sym xschem/vdba_gm.sch xschem/vdba_gm.sym xschem/vdba_r5.sch xschem/vdba_r5.sym: xschem/vdba.params
+xschem/vdba.sch xschem/vdba.sym: xschem/vdba.params xschem/cgm_ref.sym xschem/vdba_gm.sym
+netlist/vdba.spice: xschem/cgm_ref.sch xschem/vdba_gm.sch
+
+# sign-off of every configuration, whole
+signoff: netlist layout
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; \
+	  tail -n 40 build/$$(basename $$config .toml).signoff.txt; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -q 'SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
+
+# guard ring of the input pair
+check-guard: build/gds/vdba.gds
+	$(PYTHON_EXE) rules/guard_ring.py build/gds/vdba.gds --top vdba
+
+# project tests
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,8 @@
+# Mirror whose bulk pin has no net
+
+source [file join [file dirname [info script]] .. .. .. xschem example.params]
+
+port IREF in
+port VSS inout
+
+device M1 sky130_fd_pr/nfet_01v8 {D IREF G IREF S VSS B} [list L $nmos_length W $nmos_width nf 1]
