@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan of illquad was reviewed before design work began, by reviewers who saw only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the project. A finding whose part is not built yet names the step of the plan that will cover it, and it stays open until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A folded branch biased at 20 uA cuts off on a signal peak of 24 uA, and THD jumps.
+     - serious
+     - Every branch carries at least 1.3 times its peak signal current. In the vdba block the pair sinks carry 10 and the top sources 18 reference units, against a peak of about 14 uA a side.
+     - The check deck (``signoff sim signoff/vdba_check.toml check --schematic``) prints the least current of every output branch over the 0.4 Vpp swing at every corner.
+   * - 2
+     - The pair sources sit 0.3 V to 0.5 V above VSS, so gmbs lowers Gm by 10 % to 20 %.
+     - serious
+     - Gm is taken as gm/(1 + x) with gmbs in x. illquad's tables are step 5 of the plan.
+     - ``tests/test_measurements.tcl`` compares k of the gm bench with gm/(1 + x)·R5 from the operating-point gm and gmbs at tt. illquad's own prediction is open until step 5.
+   * - 3
+     - The noise budget added every source at unit gain, while the input noise of the VDBA peaks at 2.1·K near f0.
+     - serious
+     - The budget uses each source's transfer and is held at 125 C.
+     - Open until the low-pass noise bench (step 6). The vdba noise row holds at every corner, including both 125 C corners.
+   * - 4
+     - Currents from the constant-gm reference rise by half at ff 125 C, so a budget held at tt is exceeded there.
+     - serious
+     - The supply rows are held at every corner.
+     - ``gm.idd_ua`` at the seven corners of the vdba run. The largest is at ff_hot.
+   * - 5
+     - A constant-gm injection current raises V_LS at ff 125 C, and the level-shift pfet runs out of Vsd.
+     - serious
+     - The level shift uses a flat V/R current.
+     - Open until the level shift is built (step 6).
+   * - 6
+     - A 20 MHz VDBA pole gives f0_ratio = 0.937.
+     - serious
+     - The transconductor's phase at f0 is held by a row of the vdba block (second review, case 2).
+     - Row ``phase`` of ``signoff/vdba.toml``. The filter's f0_ratio is open until step 6.
+   * - 7
+     - With x of 3 or more, halving the pair width moves K too little and the fault passes.
+     - moderate
+     - x is kept between 1 and 2.
+     - The fault ``pair_w_halved`` of ``signoff/vdba.toml``, which must fail spec:k. The low-pass Q is open until step 7.
+   * - 8
+     - A bench runs one corner, so k_spread cannot come from one run.
+     - moderate
+     - A command bench reruns K at every corner.
+     - Open until step 8.
+   * - 9
+     - The first lock named a passive corner that the kit lacks.
+     - moderate
+     - The lock uses res and cap high and low.
+     - ``signoff validate`` and the lock check of every signoff run.
+   * - 10
+     - The R5 values of the paper's tables imply different gm.
+     - moderate
+     - Each set is reproduced from its own implied gm.
+     - Open until the derivation and the paper-set test (steps 3 and 4).
+   * - 11
+     - Two 10 pF arrays ringed by dummy units take about 29,000 um2.
+     - moderate
+     - A dummy metal ring replaces the dummy units.
+     - Open until the low-pass layout (step 7).
+   * - 12
+     - The bare n-input replica adds 78 uVrms at the output.
+     - serious
+     - The replica is filtered by 1 MOhm to 2 MOhm and 20 pF.
+     - Open until the n-input reference is built (step 6).
+   * - 13
+     - The transconductor's noise was estimated at 23 nV/rtHz, and the probes give 32 nV/rtHz to 77 nV/rtHz.
+     - serious
+     - The output topology is a design study with recorded attempts.
+     - The gm bench's ``noise_nv`` at every corner, and the device shares at tt 27 C and 125 C in ``doc/vdba_noise_study.md``. The row is unmet, see the pending list.
+   * - 14
+     - The signed benches probed inner devices, which the extracted netlist renumbers.
+     - serious
+     - The signed benches read top-level nets and their own sources. Inner figures come from the check deck on the schematic.
+     - ``benches/gm.sp`` and ``benches/startup.sp`` name no inner node. The fault ``pair_w_halved`` fails spec:k with measured figures.
+   * - 15
+     - At gm/ID 5 to 9 the pair sources fall to 0.09 V to 0.17 V at ss -40 C.
+     - serious
+     - The pair runs near gm/ID 15 at tt, from its own headroom.
+     - The check deck's least pair source voltage at ss_cold with VP 0.2 V below the core level.
+   * - 16
+     - A row out of reach could never stand at a release.
+     - moderate
+     - The attempts are recorded, and the locked row gets ``out_of_reach`` through an issue.
+     - Open until the noise study ends (step 2).
+   * - 17
+     - The guard ring would land without its rule and fault.
+     - moderate
+     - The ring, its KLayout rule and the ring-deleted fault land with the vdba layout.
+     - ``tests/test_guard_ring.py``, ``make check-guard`` and the fault ``guard_ring_deleted`` of ``signoff/vdba.toml``.
+   * - 18
+     - A THD row fails as a sign error, because its maximum is negative.
+     - serious
+     - The gm bench lists thd_db in ``as_printed``.
+     - The thd rows of the vdba run, measured and judged.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The beta multiplier has a state with no current, and every bench starts from a DC solution that can land on the live state. With the start-up injector's gate tied to VSS, the gm bench still meets k and supply at ss_cold while the reference stays off at power-up.
+     - serious
+     - A power-up bench ramps VDD from 0 V with every node at 0 V and holds the settled supply current (60 uA to 220 uA) and the nfet bias line (0.5 V to 1.0 V) at every corner, on the extracted netlist.
+     - Rows ``startup_supply`` and ``startup_bias`` of ``signoff/vdba.toml``. The V/R generator of the level shift is not built yet, and its own start-up case is on the pending list.
+   * - 2
+     - With a one-pole lag at fp, the low-pass phase crosses -90 degrees at f0/sqrt(1 + 3 f0/fp), not at the pole frequency. At fp = 50 MHz that is 0.956 against the limit of 0.95.
+     - serious
+     - f0_ratio of 0.95 needs fp of 44 MHz or more, a lag of 2.06 degrees at f0. The transconductor is given half of it, a row of its own holding the phase of Gm at 1.59 MHz to -1.0 degree or less lag. The rest is for the TIA and node B.
+     - Row ``phase`` of ``signoff/vdba.toml``. The TIA's share is open until step 6.

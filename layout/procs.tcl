@@ -1,0 +1,252 @@
+# Layout procedures of the vdba block
+
+source xschem/vdba.params
+
+# Wiring pitches in um
+set wiring(via) 0.26
+set wiring(riser_gap) 0.40
+set wiring(track_pitch) 0.48
+set wiring(track_margin) 0.45
+set wiring(track_gap) 0.50
+set wiring(spine_pitch) 0.60
+set wiring(channel_min) 1.50
+
+# The kit's generators put the poly contact this far beyond the channel edge
+# (sky130A.tcl, ruleset and pfet draw procedures); the straps below rely on it.
+array set gate_contact_offset {nfet 0.275 pfet 0.32}
+
+# Wells reach this far beyond the centre line of a generator's guard ring
+set well_margin 0.265
+
+# Round a length in um to the 5 nm grid
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return "[on_grid $value]um"
+}
+
+proc draw_rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Draw a via1 with the 0.03 um of extra metal that via.5a asks in one direction
+proc draw_via1 {x y} {
+    draw_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    draw_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    draw_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+# Draw a vertical metal2 wire whose ends cover a via at both points
+proc draw_riser {x y1 y2} {
+    draw_rect metal2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.16}] \
+        [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.16}]
+}
+
+# Draw a horizontal metal1 wire whose ends cover a via at both points
+proc draw_track {y x1 x2} {
+    draw_rect metal1 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.13}] \
+        [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.13}]
+}
+
+# Label a port on metal at a point of its net
+proc port_label {net layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
+    port make
+}
+
+# Shift a pin list {net x y side} by dx dy
+proc shift_pins {pins dx dy} {
+    set shifted {}
+    foreach pin $pins {
+        lassign $pin net x y side
+        lappend shifted [list $net [expr {$x + $dx}] [expr {$y + $dy}] $side]
+    }
+    return $shifted
+}
+
+# Describe a MOS gencell: bbox, pins and gate strap, relative to its centre
+#
+# nets is {drain gate source body}. Side up puts the gate strap and the ring's
+# metal on top, so that every pin is reached from the channel above; side down
+# mirrors that. Contact columns alternate drain, source, drain from the left.
+proc mos_device {name type w l nf nets side {guard 1}} {
+    global gate_contact_offset well_margin
+    lassign $nets drain gate source body
+    set sign [expr {$side eq "up" ? 1 : -1}]
+    set parameters [list w $w l $l nf $nf guard $guard topc 1 botc 1 full_metal 1]
+    if {$guard} {
+        lappend parameters [expr {$side eq "up" ? "viagt" : "viagb"}] 100
+    }
+    set def [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 {*}$parameters]
+
+    # Find the contact columns and the gate contacts
+    set pitch [expr {$l + 2 * [dict get $sky130::ruleset gate_to_diffcont]}]
+    set first_column [expr {-$nf / 2.0 * $pitch}]
+    set last_finger [expr {($nf - 1) / 2.0 * $pitch}]
+    set gate_y [expr {$sign * ($w / 2.0 + $gate_contact_offset($type))}]
+    set gate_x [expr {$first_column - 0.45}]
+
+    # Find the bbox
+    if {$guard} {
+        set ring [lmap value [cellname list property $def FIXED_BBOX] {expr {$value / 200.0}}]
+        set bbox [list [expr {[lindex $ring 0] - $well_margin}] [expr {[lindex $ring 1] - $well_margin}] \
+            [expr {[lindex $ring 2] + $well_margin}] [expr {[lindex $ring 3] + $well_margin}]]
+    } else {
+        set half_width [expr {-$first_column + 0.145}]
+        set half_height [expr {$w / 2.0 + $gate_contact_offset($type) + 0.165}]
+        set bbox [list [expr {-$half_width}] [expr {-$half_height}] $half_width $half_height]
+    }
+
+    # List the pins
+    set pins {}
+    for {set column 0} {$column <= $nf} {incr column} {
+        set net [expr {$column % 2 == 0 ? $drain : $source}]
+        lappend pins [list $net [expr {$first_column + $column * $pitch}] 0 $side]
+    }
+    lappend pins [list $gate $gate_x $gate_y $side]
+    if {$guard} {
+        set ring_y [expr {$side eq "up" ? [lindex $ring 3] : [lindex $ring 1]}]
+        lappend pins [list $body [expr {[lindex $ring 2] - 0.15}] $ring_y $side]
+    }
+
+    # Join the gate contacts of all fingers
+    set straps [list [list metal1 [expr {$gate_x - 0.16}] [expr {$gate_y - 0.13}] \
+        [expr {$last_finger + 0.13}] [expr {$gate_y + 0.13}]]]
+
+    return [dict create name $name def $def bbox $bbox pins $pins straps $straps]
+}
+
+# Place a described device with its centre at x y; return its pins there
+proc place_device {device x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    set instance [getcell [dict get $device def] child 0 0]
+    select cell $instance
+    identify [dict get $device name]
+    select clear
+    foreach strap [dict get $device straps] {
+        lassign $strap layer x1 y1 x2 y2
+        draw_rect $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]
+    }
+    return [shift_pins [dict get $device pins] $x $y]
+}
+
+# Lay devices left to right from x with a gap; return {device x} pairs and the end
+proc row_positions {devices x gap} {
+    set placed {}
+    foreach device $devices {
+        lassign [dict get $device bbox] x1 y1 x2 y2
+        set centre [expr {$x - $x1}]
+        lappend placed [list $device $centre]
+        set x [expr {$centre + $x2 + $gap}]
+    }
+    return [list $placed [expr {$x - $gap}]]
+}
+
+# Assign the nets of a channel to tracks, bottom up
+#
+# A pin is {net x y side}: side up means its riser comes from below, down
+# from above. Two risers of different nets closer than riser_gap from
+# opposite sides need the lower one's net on a lower track; from the same
+# side they can never pass, which is an error of placement. Within a track
+# nets are packed by their left ends (left-edge algorithm with those
+# vertical constraints).
+proc assign_tracks {name pins} {
+    global wiring
+    set spans [dict create]
+    foreach pin $pins {
+        lassign $pin net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+
+    # Find the vertical constraints
+    set below [dict create]
+    foreach net [dict keys $spans] {dict set below $net {}}
+    set count [llength $pins]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $pins $i] net1 x1 y1 side1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $pins $j] net2 x2 y2 side2
+            if {$net1 eq $net2 || abs($x1 - $x2) >= $wiring(riser_gap) - 1e-6} continue
+            if {$side1 eq $side2} {
+                error "channel $name: risers of $net1 and $net2 at x $x1 and $x2 collide"
+            }
+            if {$side1 eq "up"} {
+                dict lappend below $net2 $net1
+            } else {
+                dict lappend below $net1 $net2
+            }
+        }
+    }
+
+    # Pack the tracks
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net {*}[dict get $spans $net]}]]
+    set tracks [dict create]
+    set track 0
+    while {[dict size $tracks] < [dict size $spans]} {
+        set end -1e9
+        set placed 0
+        foreach entry $order {
+            lassign $entry net low high
+            if {[dict exists $tracks $net] || $low < $end + $wiring(track_gap)} continue
+            set ready 1
+            foreach lower [dict get $below $net] {
+                if {![dict exists $tracks $lower] || [dict get $tracks $lower] >= $track} {set ready 0}
+            }
+            if {!$ready} continue
+            dict set tracks $net $track
+            set end $high
+            incr placed
+        }
+        if {$placed == 0} {
+            error "channel $name: cyclic vertical constraints"
+        }
+        incr track
+    }
+    return [list $tracks $track]
+}
+
+# Height of a channel of this many tracks
+proc channel_height {count} {
+    global wiring
+    set height [expr {2 * $wiring(track_margin) + ($count - 1) * $wiring(track_pitch)}]
+    return [expr {max($height, $wiring(channel_min))}]
+}
+
+proc track_y {y0 track} {
+    global wiring
+    return [expr {$y0 + $wiring(track_margin) + $track * $wiring(track_pitch)}]
+}
+
+# Draw the tracks of a channel and the risers from its pins
+#
+# A pin with a fifth element "spine" only widens its net's track; the
+# spines are drawn apart.
+proc draw_channel {y0 pins tracks} {
+    set spans [dict create]
+    foreach pin $pins {
+        lassign $pin net x
+        dict lappend spans $net $x
+    }
+    dict for {net xs} $spans {
+        draw_track [track_y $y0 [dict get $tracks $net]] \
+            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+    foreach pin $pins {
+        lassign $pin net x y side kind
+        if {$kind eq "spine"} continue
+        set y_track [track_y $y0 [dict get $tracks $net]]
+        draw_via1 $x $y
+        draw_riser $x $y $y_track
+        draw_via1 $x $y_track
+    }
+}

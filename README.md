@@ -1,0 +1,31 @@
+# illquad
+
+illquad sizes a continuous-time biquad built around one voltage differencing buffered amplifier (VDBA) and its constant-gm bias, and carries the SKY130 blocks that prove the sizing after extraction, over corners and mismatch. The filter topology is that of the reference paper, Single VDBA based Multifunction Filter (section 2). The first block is `vdba`, the transconductor with its constant-gm reference (see [doc/vdba.md](doc/vdba.md)). The low-pass biquad `biquad_lp` and the Tcl sizing tool itself are not built yet.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make signoff` | the main job: exports every netlist from its xschem schematic, builds every layout with Magic from its Tcl script, and runs `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the project's tests and ends with a line `N passed, N failed` |
+
+Other targets are `make netlist`, `make layout`, `make check-guard` (the guard-ring rule of the input pair on the built GDS) and `make long` (the long form of the benches, with 300 mismatch samples).
+
+## Tools
+
+You need the SKY130 kit (`sky130A` under `$PDK_ROOT`), ngspice, xschem 3.4, Magic 8.3, Netgen, KLayout with its Python module (`$PYTHON_EXE`), tclsh 8.6 with tcllib, pytest, and the sign-off command `signoff`. `.ci/run` installs the Debian and PyPI packages and checks that the tools are on the path.
+
+`signoff` is the project's sign-off. It runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at every corner of the specification and in mismatch samples, and holds each figure against the specification's table. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in [signoff/pending](signoff/pending), which holds every figure not yet met and every part of the statement of work not yet built, each with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | cell descriptions (`NAME.cell.tcl`), the device sizes (`vdba.params`), the schematics and symbols generated from them |
+| netlist/ | SPICE netlists exported from the schematics by `make netlist` |
+| layout/ | Magic Tcl scripts, one for each cell |
+| benches/ | ngspice decks and post scripts that signoff runs |
+| rules/ | the guard-ring rule |
+| signoff/ | configurations, copies of the locked limits, the pending list |
+| doc/ | datasheets, the noise study and the design review table |
+| tests/ | tests, with the project's own inputs in tests/cases/, files taken from elsewhere in tests/fixtures/ and planted faults in tests/faults/ |
