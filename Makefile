@@ -37,3 +37,8 @@ test:
 
 clean:
 	rm -rf build
+
+# long form of the benches: every corner and 300 mismatch samples
+.PHONY: long
+long: netlist layout
+	signoff sim signoff/vdba.toml gm --samples 300

@@ -18,7 +18,7 @@ First review
    * - 1
      - A folded branch biased at 20 uA cuts off on a signal peak of 24 uA, and THD jumps.
      - serious
-     - Every branch carries at least 1.3 times its peak signal current. In the vdba block the pair sinks carry 10 and the top sources 18 reference units, against a peak of about 14 uA a side.
+     - Every branch carries at least 1.3 times its peak signal current. In the vdba block the pair sinks carry 12 and the top sources 24 reference units, against a peak of about 18 uA a side.
      - The check deck (``signoff sim signoff/vdba_check.toml check --schematic``) prints the least current of every output branch over the 0.4 Vpp swing at every corner.
    * - 2
      - The pair sources sit 0.3 V to 0.5 V above VSS, so gmbs lowers Gm by 10 % to 20 %.
@@ -88,7 +88,7 @@ First review
    * - 15
      - At gm/ID 5 to 9 the pair sources fall to 0.09 V to 0.17 V at ss -40 C.
      - serious
-     - The pair runs near gm/ID 15 at tt, from its own headroom.
+     - The pair runs at gm/ID 13 at tt, set by its own headroom.
      - The check deck's least pair source voltage at ss_cold with VP 0.2 V below the core level.
    * - 16
      - A row out of reach could never stand at a release.

@@ -3,12 +3,11 @@
 source xschem/vdba.params
 
 # Wiring pitches in um
-set wiring(via) 0.26
 set wiring(riser_gap) 0.40
-set wiring(track_pitch) 0.48
+set wiring(track_pitch) 0.46
 set wiring(track_margin) 0.45
 set wiring(track_gap) 0.50
-set wiring(spine_pitch) 0.60
+set wiring(corridor_pitch) 0.42
 set wiring(channel_min) 1.50
 
 # The kit's generators put the poly contact this far beyond the channel edge
@@ -52,9 +51,9 @@ proc draw_track {y x1 x2} {
         [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.13}]
 }
 
-# Label a port on metal at a point of its net
+# Label a port on a via-sized square of metal of its net
 proc port_label {net layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
+    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
     label $net c $layer
     port make
 }
@@ -114,11 +113,23 @@ proc mos_device {name type w l nf nets side {guard 1}} {
         lappend pins [list $body [expr {[lindex $ring 2] - 0.15}] $ring_y $side]
     }
 
-    # Join the gate contacts of all fingers
-    set straps [list [list metal1 [expr {$gate_x - 0.16}] [expr {$gate_y - 0.13}] \
-        [expr {$last_finger + 0.13}] [expr {$gate_y + 0.13}]]]
+    # Join the gate contacts of all fingers, on both sides
+    #
+    # The far side carries no pin, but a short gate's lone contact pads there
+    # would be under met1's minimum area.
+    set straps {}
+    foreach y [list $gate_y [expr {-$gate_y}]] {
+        lappend straps [list metal1 [expr {$gate_x - 0.16}] [expr {$y - 0.13}] \
+            [expr {$last_finger + 0.13}] [expr {$y + 0.13}]]
+    }
 
     return [dict create name $name def $def bbox $bbox pins $pins straps $straps]
+}
+
+# Fingers to draw a device in: the schematic's, or more where a finger would
+# exceed the widest finger; netgen merges the parallel fingers again
+proc layout_fingers {width fingers {widest 10.0}} {
+    return [expr {max($fingers, int(ceil($width / $widest - 1e-9)))}]
 }
 
 # Place a described device with its centre at x y; return its pins there
@@ -150,69 +161,116 @@ proc row_positions {devices x gap} {
 # Assign the nets of a channel to tracks, bottom up
 #
 # A pin is {net x y side}: side up means its riser comes from below, down
-# from above. Two risers of different nets closer than riser_gap from
-# opposite sides need the lower one's net on a lower track; from the same
-# side they can never pass, which is an error of placement. Within a track
-# nets are packed by their left ends (left-edge algorithm with those
-# vertical constraints).
-proc assign_tracks {name pins} {
+# from above. Risers of different nets closer than riser_gap from the same
+# side can never pass, which is an error of placement; from opposite sides
+# the net coming from below needs the lower track. Nets are packed by their
+# left ends under those constraints (constrained left-edge algorithm). A
+# net in the corridor also reaches its corridor x. Where the constraints
+# form a cycle, a net of the cycle is split into its pins from below and
+# its pins from above, each on a track of its own, and the corridor joins
+# the two; such a net must then have a corridor x, so the call returns the
+# nets it split and the caller places the corridor again.
+proc route_channel {name pins corridor} {
+    global wiring
+    set split {}
+    while 1 {
+        set result [pack_channel $name $pins $corridor $split]
+        if {[lindex $result 0] eq "cycle"} {
+            lappend split [lindex $result 1]
+            continue
+        }
+        return [list {*}$result $split]
+    }
+}
+
+# Name of the track that a pin uses: its net, or half of a split net
+proc track_net {net side split} {
+    return [expr {$net in $split ? "$net/$side" : $net}]
+}
+
+proc pack_channel {name pins corridor split} {
     global wiring
     set spans [dict create]
     foreach pin $pins {
-        lassign $pin net x
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-        } else {
-            dict set spans $net [list $x $x]
-        }
+        lassign $pin net x y side
+        dict lappend spans [track_net $net $side $split] $x
+    }
+    foreach track_name [dict keys $spans] {
+        set net [lindex [split $track_name /] 0]
+        if {[dict exists $corridor $net]} {dict lappend spans $track_name [dict get $corridor $net]}
     }
 
     # Find the vertical constraints
     set below [dict create]
-    foreach net [dict keys $spans] {dict set below $net {}}
-    set count [llength $pins]
+    foreach track_name [dict keys $spans] {dict set below $track_name {}}
+    set sorted [lsort -real -index 1 $pins]
+    set count [llength $sorted]
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $pins $i] net1 x1 y1 side1
+        lassign [lindex $sorted $i] net1 x1 y1 side1
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $pins $j] net2 x2 y2 side2
-            if {$net1 eq $net2 || abs($x1 - $x2) >= $wiring(riser_gap) - 1e-6} continue
+            lassign [lindex $sorted $j] net2 x2 y2 side2
+            if {$x2 - $x1 >= $wiring(riser_gap) - 1e-6} break
+            if {$net1 eq $net2} continue
             if {$side1 eq $side2} {
                 error "channel $name: risers of $net1 and $net2 at x $x1 and $x2 collide"
             }
+            set name1 [track_net $net1 $side1 $split]
+            set name2 [track_net $net2 $side2 $split]
             if {$side1 eq "up"} {
-                dict lappend below $net2 $net1
+                dict lappend below $name2 $name1
             } else {
-                dict lappend below $net1 $net2
+                dict lappend below $name1 $name2
             }
         }
     }
 
     # Pack the tracks
-    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net {*}[dict get $spans $net]}]]
+    set order [lsort -real -index 1 [lmap track_name [dict keys $spans] {
+        set xs [dict get $spans $track_name]
+        list $track_name [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }]]
     set tracks [dict create]
     set track 0
     while {[dict size $tracks] < [dict size $spans]} {
         set end -1e9
         set placed 0
         foreach entry $order {
-            lassign $entry net low high
-            if {[dict exists $tracks $net] || $low < $end + $wiring(track_gap)} continue
+            lassign $entry track_name low high
+            if {[dict exists $tracks $track_name] || $low < $end + $wiring(track_gap)} continue
             set ready 1
-            foreach lower [dict get $below $net] {
+            foreach lower [dict get $below $track_name] {
                 if {![dict exists $tracks $lower] || [dict get $tracks $lower] >= $track} {set ready 0}
             }
             if {!$ready} continue
-            dict set tracks $net $track
+            dict set tracks $track_name $track
             set end $high
             incr placed
         }
         if {$placed == 0} {
-            error "channel $name: cyclic vertical constraints"
+            return [list cycle [cycle_net $order $tracks $below $split]]
         }
         incr track
     }
     return [list $tracks $track]
+}
+
+# Choose the net to split: the unplaced net that waits on the most others
+proc cycle_net {order tracks below split} {
+    set best ""
+    set most -1
+    foreach entry $order {
+        set track_name [lindex $entry 0]
+        if {[dict exists $tracks $track_name] || [string match */* $track_name]} continue
+        set waiting [llength [lsort -unique [dict get $below $track_name]]]
+        if {$waiting > $most} {
+            set best $track_name
+            set most $waiting
+        }
+    }
+    if {$best eq ""} {
+        error "channel: cyclic constraints between split nets"
+    }
+    return $best
 }
 
 # Height of a channel of this many tracks
@@ -227,26 +285,28 @@ proc track_y {y0 track} {
     return [expr {$y0 + $wiring(track_margin) + $track * $wiring(track_pitch)}]
 }
 
-# Draw the tracks of a channel and the risers from its pins
-#
-# A pin with a fifth element "spine" only widens its net's track; the
-# spines are drawn apart.
-proc draw_channel {y0 pins tracks} {
+# Draw the tracks of a channel and the risers from its pins; return the
+# track centres of each net
+proc draw_channel {y0 pins tracks split corridor} {
     set spans [dict create]
     foreach pin $pins {
-        lassign $pin net x
-        dict lappend spans $net $x
+        lassign $pin net x y side
+        dict lappend spans [track_net $net $side $split] $x
     }
-    dict for {net xs} $spans {
-        draw_track [track_y $y0 [dict get $tracks $net]] \
-            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    set centres [dict create]
+    dict for {track_name xs} $spans {
+        set net [lindex [split $track_name /] 0]
+        if {[dict exists $corridor $net]} {lappend xs [dict get $corridor $net]}
+        set y [track_y $y0 [dict get $tracks $track_name]]
+        draw_track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        dict lappend centres $net $y
     }
     foreach pin $pins {
-        lassign $pin net x y side kind
-        if {$kind eq "spine"} continue
-        set y_track [track_y $y0 [dict get $tracks $net]]
+        lassign $pin net x y side
+        set y_track [track_y $y0 [dict get $tracks [track_net $net $side $split]]]
         draw_via1 $x $y
         draw_riser $x $y $y_track
         draw_via1 $x $y_track
     }
+    return $centres
 }

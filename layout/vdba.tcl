@@ -9,44 +9,56 @@ source layout/vdba_pair.tcl
 cellname create vdba
 load vdba
 
-# Describe the nfet row, reached from the channel above it
-proc finger {width fingers} {
-    return [expr {double($width) / $fingers}]
+# Describe a MOS device by its schematic size
+proc device {name type width length fingers nets side} {
+    set drawn [layout_fingers $width $fingers]
+    return [mos_device $name $type [expr {double($width) / $drawn}] $length $drawn $nets $side]
 }
-set lower_row [list \
-    [mos_device XMN3 nfet $bias_diode_width $bias_diode_length 1 {BN BN VSS VSS} up] \
-    [mos_device XMB1 nfet $top_bias_sink_width $bias_diode_length 1 {pt BN VSS VSS} up] \
-    [mos_device XMK1 nfet [finger $sink_width $sink_fingers] $sink_length $sink_fingers {s1 BN VSS VSS} up] \
-    [mos_device XMM1 nfet [finger $mirror_width $mirror_fingers] $mirror_length $mirror_fingers {c2 c2 b1 VSS} up] \
-    [mos_device XMM2 nfet [finger $mirror_width $mirror_fingers] $mirror_length $mirror_fingers {Z c2 b2 VSS} up] \
-    [mos_device XMK2 nfet [finger $sink_width $sink_fingers] $sink_length $sink_fingers {s2 BN VSS VSS} up] \
-    [mos_device XMS3 nfet $start_sense_width $start_sense_length 1 {sx nr VSS VSS} up] \
-    [mos_device XMS1 nfet $start_inject_width $start_inject_length 1 {BP sx VSS VSS} up] \
-    [mos_device XMR1 nfet $ref_unit_width $ref_unit_length 1 {nr nr VSS VSS} up] \
-    [mos_device XMR2 nfet $ref_ratio_width $ref_unit_length 1 {BP nr sr VSS} up] \
+
+# Describe the nfet row, reached from the channel above it
+set lower_left [list \
+    [device XMN3 nfet $bias_diode_width $bias_diode_length 1 {BN BN VSS VSS} up] \
+    [device XMB1 nfet $top_bias_sink_width $sink_length 1 {pt BN VSS VSS} up] \
+    [device XMK1 nfet $sink_width $sink_length $sink_fingers {s1 BN VSS VSS} up] \
+    [device XMM1 nfet $mirror_width $mirror_length $mirror_fingers {c2 c2 b1 VSS} up] \
+]
+set lower_right [list \
+    [device XMM2 nfet $mirror_width $mirror_length $mirror_fingers {Z c2 b2 VSS} up] \
+    [device XMK2 nfet $sink_width $sink_length $sink_fingers {s2 BN VSS VSS} up] \
+    [device XMS3 nfet $start_sense_width $start_sense_length 1 {sx nr VSS VSS} up] \
+    [device XMS1 nfet $start_inject_width $start_inject_length 1 {BP sx VSS VSS} up] \
+    [device XMR1 nfet $ref_unit_width $ref_unit_length 1 {nr nr VSS VSS} up] \
+    [device XMR2 nfet $ref_ratio_width $ref_unit_length 1 {BP nr sr VSS} up] \
 ]
 
 # Describe the pfet row, reached from the channel below it
-set upper_row [list \
-    [mos_device XMP3 pfet $ref_pfet_width $ref_pfet_length 1 {BN BP VDD VDD} down] \
-    [mos_device XMP1 pfet $ref_pfet_width $ref_pfet_length 1 {BP BP VDD VDD} down] \
-    [mos_device XMP2 pfet $ref_pfet_width $ref_pfet_length 1 {nr BP VDD VDD} down] \
-    [mos_device XMS2 pfet $start_pull_width $start_pull_length 1 {sx nr VDD VDD} down] \
-    [mos_device XMPT pfet $top_bias_width $top_bias_length 1 {pt pt at VDD} down] \
-    [mos_device XMT1 pfet [finger $top_width $top_fingers] $top_length $top_fingers {f1 pt a1 VDD} down] \
-    [mos_device XMC1 pfet [finger $cascode_width $cascode_fingers] $cascode_length $cascode_fingers {Z VSS f1 VDD} down] \
-    [mos_device XMC2 pfet [finger $cascode_width $cascode_fingers] $cascode_length $cascode_fingers {c2 VSS f2 VDD} down] \
-    [mos_device XMT2 pfet [finger $top_width $top_fingers] $top_length $top_fingers {f2 pt a2 VDD} down] \
+set upper_left [list \
+    [device XMT1 pfet $top_width $top_length $top_fingers {f1 pt a1 VDD} down] \
+    [device XMC1 pfet $cascode_width $cascode_length $cascode_fingers {Z VSS f1 VDD} down] \
+    [device XMC2 pfet $cascode_width $cascode_length $cascode_fingers {c2 VSS f2 VDD} down] \
+    [device XMT2 pfet $top_width $top_length $top_fingers {f2 pt a2 VDD} down] \
+]
+set upper_right [list \
+    [device XMPT pfet $top_bias_width $top_bias_length 1 {pt pt at VDD} down] \
+    [device XMP3 pfet $ref_pfet_width $ref_pfet_length 1 {BN BP VDD VDD} down] \
+    [device XMP1 pfet $ref_pfet_width $ref_pfet_length 1 {BP BP VDD VDD} down] \
+    [device XMP2 pfet $ref_pfet_width $ref_pfet_length 1 {nr BP VDD VDD} down] \
+    [device XMS2 pfet $start_pull_width $start_pull_length 1 {sx nr VDD VDD} down] \
+    [device XCP pfet $decap_width $decap_length 1 {VDD BP VDD VDD} down] \
 ]
 
-# List the units of a resistor chain as {name first_net second_net}
-proc chain {name count first last inner} {
+# List the units of a resistor chain as {name first_net second_net first_side}
+#
+# The first net of the chain's first unit goes to the side named; along the
+# chain the sides alternate, which keeps every inner node on one side.
+proc chain {name count first last side} {
     set units {}
     set net $first
     for {set unit 1} {$unit <= $count} {incr unit} {
-        set next [expr {$unit == $count ? $last : "$inner$unit"}]
-        lappend units [list ${name}_$unit $net $next]
+        set next [expr {$unit == $count ? $last : "[string tolower $name]$unit"}]
+        lappend units [list X$name$unit $net $next $side]
         set net $next
+        set side [expr {$side eq "up" ? "down" : "up"}]
     }
     return $units
 }
@@ -72,24 +84,29 @@ proc interleave {first second} {
 
 # Order the resistor units
 #
-# The degeneration chain sits in the middle, RT1/RT2 and RM1/RM2 mirrored
-# about it, and the two bias chains interleaved and dealt to both sides in
-# turn. A dummy at each end has both ends on VSS.
-set left [concat [chain XRT1 $top_units VDD a1 rt1_] [chain XRM1 $mirror_units b1 VSS rm1_]]
-set right [concat [chain XRT2 $top_units VDD a2 rt2_] [chain XRM2 $mirror_units b2 VSS rm2_]]
-set bias [interleave [chain XRB $ref_resistor_units sr VSS rb] [chain XRTB $top_bias_units VDD at rtb]]
-set turn 0
-foreach unit $bias {
-    if {$turn % 2 == 0} {lappend left $unit} else {lappend right $unit}
-    incr turn
+# The degeneration chain sits in the middle, RTP/RTN and RMP/RMN mirrored
+# about it, and the two bias chains split unit by unit to both sides, where
+# they are interleaved. A dummy at each end has both ends on VSS.
+proc alternate {units parity} {
+    set chosen {}
+    set index 0
+    foreach unit $units {
+        if {$index % 2 == $parity} {lappend chosen $unit}
+        incr index
+    }
+    return $chosen
 }
-set resistor_order [concat {{XRDUM_1 VSS VSS}} [lreverse $left] \
-    [chain XRD $degeneration_units s1 s2 rd] $right {{XRDUM_2 VSS VSS}}]
+set reference [chain RB $ref_resistor_units sr VSS down]
+set top_bias [chain RTB $top_bias_units VDD at up]
+set left [concat [chain RTP $top_units VDD a1 down] [chain RMP $mirror_units b1 VSS down] \
+    [interleave [alternate $reference 0] [alternate $top_bias 0]]]
+set right [concat [chain RTN $top_units VDD a2 down] [chain RMN $mirror_units b2 VSS down] \
+    [interleave [alternate $reference 1] [alternate $top_bias 1]]]
+set resistor_order [concat {{XRDUM1 VSS VSS down}} [lreverse $left] \
+    [chain RD $degeneration_units s1 s2 down] $right {{XRDUM2 VSS VSS down}}]
 puts "vdba: resistor order [lmap unit $resistor_order {lindex $unit 0}]"
 
-# Describe the resistor array, each unit's first net alternately at the bottom and the top
-#
-# Alternating along each chain keeps every inner node of a chain on one side.
+# Describe the resistor array
 set resistor_count [llength $resistor_order]
 set resistor_def [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
     w $res_width l $res_length nx $resistor_count guard 1 viagt 100]
@@ -99,10 +116,9 @@ set resistor_end [expr {($res_length - 0.16) / 2.0 + 1.1}]
 set resistor_pins {}
 set position 0
 foreach unit $resistor_order {
-    lassign $unit name first second
+    lassign $unit name first second side
     set x [expr {($position - ($resistor_count - 1) / 2.0) * $resistor_pitch}]
-    set index [lindex [split $name _] end]
-    if {$index % 2 == 1} {
+    if {$side eq "down"} {
         lappend resistor_pins [list $first $x -$resistor_end down] [list $second $x $resistor_end up]
     } else {
         lappend resistor_pins [list $first $x $resistor_end up] [list $second $x -$resistor_end down]
@@ -115,103 +131,104 @@ set resistors [dict create name XR def $resistor_def pins $resistor_pins straps 
     bbox [list [expr {$x1 - $well_margin}] [expr {$y1 - $well_margin}] \
         [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]]]
 
-# Describe the middle band: decaps, pair and resistors
+# Describe the middle band: nfet decap, pair and resistors
 set pair [dict create name Xpair def vdba_pair pins $pair_pins straps {} bbox $pair_bbox]
-set decap_n [mos_device XCN nfet $decap_width $decap_length 1 {VSS BN VSS VSS} down]
-set decap_p [mos_device XCP pfet $decap_width $decap_length 1 {VDD BP VDD VDD} up]
+set band_left [list [device XCN nfet $decap_width $decap_length 1 {VSS BN VSS VSS} down] $pair]
+set band_right [list $resistors]
 
-# Find the nets that both channels carry; each gets a spine through the band
-proc device_nets {devices side} {
-    set nets {}
+# Name the four half channels by the devices that reach them and from where
+set halves [list \
+    lower_a [concat $lower_left $lower_right] up \
+    lower_b [concat $band_left $band_right] down \
+    upper_a [concat $band_left $band_right] up \
+    upper_b [concat $upper_left $upper_right] down \
+]
+
+# Find the nets in more than one half; each gets a line in the corridor
+set seen [dict create]
+foreach {half devices side} $halves {
     foreach device $devices {
         foreach pin [dict get $device pins] {
-            if {[lindex $pin 3] eq $side} {lappend nets [lindex $pin 0]}
+            lassign $pin net x y pin_side
+            if {$pin_side eq $side} {dict set seen $net $half 1}
         }
     }
-    return [lsort -unique $nets]
 }
-set band_devices [list $decap_n $pair $resistors $decap_p]
-set upper_nets [concat [device_nets $band_devices up] [device_nets $upper_row down]]
-set spine_nets {}
-foreach net [concat [device_nets $lower_row up] [device_nets $band_devices down]] {
-    if {$net in $upper_nets && $net ni $spine_nets} {lappend spine_nets $net}
+set corridor_nets {}
+dict for {net in_halves} $seen {
+    if {[dict size $in_halves] > 1} {lappend corridor_nets $net}
 }
-puts "vdba: spines for $spine_nets"
+puts "vdba: corridor lines for $corridor_nets"
 
-# Place the band left to right with the spines between pair and resistors
+# Place the left parts, the corridor and the right parts along x
 set gap 1.0
-lassign [row_positions [list $decap_n $pair] 0 $gap] band_left left_end
-set spine_x0 [expr {$left_end + $gap + $wiring(spine_pitch) / 2.0}]
-set spine_x [dict create]
+set left_end 0
+foreach part [list $lower_left $band_left $upper_left] {
+    lassign [row_positions $part 0 $gap] placed end
+    set left_end [expr {max($left_end, $end)}]
+}
+set corridor [dict create]
 set index 0
-foreach net $spine_nets {
-    dict set spine_x $net [expr {$spine_x0 + $index * $wiring(spine_pitch)}]
+foreach net $corridor_nets {
+    dict set corridor $net [expr {$left_end + $gap + ($index + 0.5) * $wiring(corridor_pitch)}]
     incr index
 }
-set spine_end [expr {$spine_x0 + ($index - 0.5) * $wiring(spine_pitch) + $gap}]
-lassign [row_positions [list $resistors $decap_p] $spine_end $gap] band_right band_end
-set band [concat $band_left $band_right]
+set right_start [expr {$left_end + 2 * $gap + $index * $wiring(corridor_pitch)}]
+set rows [dict create]
+foreach {row left right row_gap} [list lower $lower_left $lower_right 0 band $band_left $band_right $gap \
+        upper $upper_left $upper_right 0] {
+    lassign [row_positions $left 0 $row_gap] placed_left
+    lassign [row_positions $right $right_start $row_gap] placed_right
+    dict set rows $row [concat $placed_left $placed_right]
+}
 
-lassign [row_positions $lower_row 0 0] lower_placed lower_end
-lassign [row_positions $upper_row 0 0] upper_placed upper_end
-
-# Collect the pins of each channel, with x final and y relative to their device
-proc collect {placed side_wanted} {
+# Pack each half channel with pin x final
+proc half_pins {placed side} {
     set pins {}
     foreach entry $placed {
         lassign $entry device x
         foreach pin [dict get $device pins] {
-            lassign $pin net px py side
-            if {$side eq $side_wanted} {
-                lappend pins [list $net [expr {$px + $x}] $py $side [dict get $device name]]
-            }
+            lassign $pin net px py pin_side
+            if {$pin_side eq $side} {lappend pins [list $net [expr {$px + $x}] $py $side]}
         }
     }
     return $pins
 }
-set lower_pins [concat [collect $lower_placed up] [collect $band down]]
-set upper_pins [concat [collect $band up] [collect $upper_placed down]]
-foreach net $spine_nets {
-    lappend lower_pins [list $net [dict get $spine_x $net] 0 down spine]
-    lappend upper_pins [list $net [dict get $spine_x $net] 0 up spine]
+set tracks [dict create]
+set counts [dict create]
+foreach {half row side} {lower_a lower up lower_b band down upper_a band up upper_b upper down} {
+    lassign [pack_tracks $half [half_pins [dict get $rows $row] $side] $corridor] packed count
+    dict set tracks $half $packed
+    dict set counts $half $count
 }
-
-# Assign the tracks
-lassign [assign_tracks lower $lower_pins] lower_tracks lower_count
-lassign [assign_tracks upper $upper_pins] upper_tracks upper_count
-puts "vdba: $lower_count tracks below the band, $upper_count above"
+puts "vdba: tracks per half channel $counts"
 
 # Stack rows and channels from y = 0 up
 proc extreme {placed index function} {
     set values [lmap entry $placed {lindex [dict get [lindex $entry 0] bbox] $index}]
     return [tcl::mathfunc::$function {*}$values]
 }
-set lower_top 0.0
-set lower_channel $lower_top
-set band_y [expr {$lower_channel + [channel_height $lower_count] - [extreme $band 1 min]}]
-set upper_channel [expr {$band_y + [extreme $band 3 max]}]
-set upper_bottom [expr {$upper_channel + [channel_height $upper_count]}]
+set lower_channel 0.0
+set lower_height [channel_height [dict get $counts lower_a] [dict get $counts lower_b]]
+set band_y [expr {$lower_channel + $lower_height - [extreme [dict get $rows band] 1 min]}]
+set upper_channel [expr {$band_y + [extreme [dict get $rows band] 3 max]}]
+set upper_height [channel_height [dict get $counts upper_a] [dict get $counts upper_b]]
+set upper_row_y [expr {$upper_channel + $upper_height}]
 
-# Place the devices and keep their pins
-set lower_final {}
-foreach entry $lower_placed {
-    lassign $entry device x
-    set y [expr {$lower_top - [lindex [dict get $device bbox] 3]}]
-    lappend lower_final {*}[place_device $device $x $y]
-}
-set band_final {}
-foreach entry $band {
-    lassign $entry device x
-    lappend band_final {*}[place_device $device $x $band_y]
-}
-set upper_final {}
-foreach entry $upper_placed {
-    lassign $entry device x
-    set y [expr {$upper_bottom - [lindex [dict get $device bbox] 1]}]
-    lappend upper_final {*}[place_device $device $x $y]
+# Place the devices, the nfet row hanging below y = 0 and the pfet row standing on its channel
+set final [dict create]
+foreach row {lower band upper} {
+    set pins {}
+    foreach entry [dict get $rows $row] {
+        lassign $entry device x
+        lassign [dict get $device bbox] x1 y1 x2 y2
+        set y [dict get [dict create lower [expr {-$y2}] band $band_y upper [expr {$upper_row_y - $y1}]] $row]
+        lappend pins {*}[place_device $device $x $y]
+    }
+    dict set final $row $pins
 }
 
-# Route both channels
+# Route the half channels
 proc pins_on {pins side} {
     set chosen {}
     foreach pin $pins {
@@ -219,50 +236,50 @@ proc pins_on {pins side} {
     }
     return $chosen
 }
-set lower_route [concat [pins_on $lower_final up] [pins_on $band_final down]]
-set upper_route [concat [pins_on $band_final up] [pins_on $upper_final down]]
-foreach net $spine_nets {
-    lappend lower_route [list $net [dict get $spine_x $net] 0 down spine]
-    lappend upper_route [list $net [dict get $spine_x $net] 0 up spine]
-}
-draw_channel $lower_channel $lower_route $lower_tracks
-draw_channel $upper_channel $upper_route $upper_tracks
-
-# Draw the spines
-foreach net $spine_nets {
-    set x [dict get $spine_x $net]
-    set y1 [track_y $lower_channel [dict get $lower_tracks $net]]
-    set y2 [track_y $upper_channel [dict get $upper_tracks $net]]
-    draw_riser $x $y1 $y2
-    draw_via1 $x $y1
-    draw_via1 $x $y2
-}
-
-# Label the ports on a spine, or else on a track
-foreach net {VP VN Z BN BP VDD VSS} {
-    if {[dict exists $spine_x $net]} {
-        port_label $net metal2 [dict get $spine_x $net] [expr {($lower_channel + $upper_bottom) / 2.0}]
-        continue
+set track_base [dict create lower_a 0 lower_b [dict get $counts lower_a] upper_a 0 upper_b [dict get $counts upper_a]]
+set channel_y [dict create lower_a $lower_channel lower_b $lower_channel upper_a $upper_channel upper_b $upper_channel]
+set net_tracks [dict create]
+foreach {half row side} {lower_a lower up lower_b band down upper_a band up upper_b upper down} {
+    set y0 [dict get $channel_y $half]
+    set first [dict get $track_base $half]
+    set upper_base [dict get $track_base [lindex [split $half _] 0]_b]
+    draw_half $y0 $first $upper_base [pins_on [dict get $final $row] $side] [dict get $tracks $half] $corridor
+    dict for {net track} [dict get $tracks $half] {
+        dict lappend net_tracks $net [track_y $y0 [expr {$first + $track}] $upper_base]
     }
-    foreach {tracks channel route} [list $lower_tracks $lower_channel $lower_route $upper_tracks $upper_channel $upper_route] {
-        if {[dict exists $tracks $net]} {
-            set x [lindex [lsort -real [lmap pin $route {expr {[lindex $pin 0] eq $net ? [lindex $pin 1] : 1e9}}]] 0]
-            port_label $net metal1 $x [track_y $channel [dict get $tracks $net]]
-            break
+}
+
+# Draw the corridor lines
+dict for {net x} $corridor {
+    set ys [dict get $net_tracks $net]
+    draw_riser $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys {draw_via1 $x $y}
+}
+
+# Label the ports on their corridor line, or else at the left end of a track
+foreach net {VP VN Z BN BP VDD VSS} {
+    if {[dict exists $corridor $net]} {
+        set ys [dict get $net_tracks $net]
+        port_label $net metal2 [dict get $corridor $net] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    } elseif {[dict exists $net_tracks $net]} {
+        set xs {}
+        dict for {row pins} $final {
+            foreach pin $pins {if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 1]}}
         }
+        port_label $net metal1 [tcl::mathfunc::min {*}$xs] [lindex [dict get $net_tracks $net] 0]
+    } else {
+        error "port $net has no pin"
     }
 }
 
 # Write the cells
 select top cell
-set extent [box values]
-puts "vdba: bbox [lmap value $extent {expr {$value / 200.0}}] um"
+puts "vdba: bbox [lmap value [box values] {expr {$value / 200.0}}] um"
 file mkdir build/mag build/gds
 set cells [lsearch -all -inline -not [cellname list allcells] "(UNNAMED)"]
 cd build/mag
 writeall force {*}$cells
 cd ../..
-load vdba
 gds write build/gds/vdba.gds
 puts "vdba: wrote build/gds/vdba.gds"
 
