@@ -13,7 +13,7 @@ layout: build/gds/vdba.gds
 build/gds/vdba.gds: $(LAYOUT_SCRIPTS) xschem/vdba.params
 	mkdir -p build/gds build/mag
 	rm -f build/mag/*.mag $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vdba.tcl > build/mag/vdba.log 2>&1 \
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vdba.tcl < /dev/null > build/mag/vdba.log 2>&1 \
 	  || { cat build/mag/vdba.log; rm -f $@; exit 1; }
 	grep '^vdba' build/mag/vdba.log
 	test -s $@

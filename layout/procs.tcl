@@ -11,7 +11,7 @@ set wiring(corridor_pitch) 0.42
 set wiring(channel_min) 1.50
 
 # The kit's generators put the poly contact this far beyond the channel edge
-# (sky130A.tcl, ruleset and pfet draw procedures); the straps below rely on it.
+# (their rule set, and the pfet's own drawing rules); the straps rely on it.
 array set gate_contact_offset {nfet 0.275 pfet 0.32}
 
 # Wells reach this far beyond the centre line of a generator's guard ring
@@ -68,6 +68,36 @@ proc shift_pins {pins dx dy} {
     return $shifted
 }
 
+# Make a generator cell, or find the one made before, and return its name
+#
+# Magic names the cell by a 30-bit hash of its parameters and draws into a
+# cell of that name even if another set of parameters made it, so the name
+# is worked out first, as magic::gencell_makecell does, and a collision is
+# retried with an extra parameter that the generator ignores.
+set gencell_parameters [dict create]
+proc make_gencell {generator args} {
+    global gencell_parameters
+    set base [namespace tail $generator]
+    set library [namespace qualifiers $generator]
+    set salt 0
+    set parameters $args
+    while 1 {
+        set full [magic::gencell_defaults $base $library [dict create {*}$parameters]]
+        set def ${base}_[magic::get_gencell_hash $full]
+        if {![dict exists $gencell_parameters $def]} break
+        if {[dict get $gencell_parameters $def] eq $full} {return $def}
+        puts "vdba: $def is taken by other parameters, retrying"
+        incr salt
+        set parameters [concat $args [list salt $salt]]
+    }
+    dict set gencell_parameters $def $full
+    set made [magic::gencell_makecell $generator {*}$parameters]
+    if {$made ne $def} {
+        error "generator made $made, not $def"
+    }
+    return $def
+}
+
 # Describe a MOS gencell: bbox, pins and gate strap, relative to its centre
 #
 # nets is {drain gate source body}. Side up puts the gate strap and the ring's
@@ -76,12 +106,18 @@ proc shift_pins {pins dx dy} {
 proc mos_device {name type w l nf nets side {guard 1}} {
     global gate_contact_offset well_margin
     lassign $nets drain gate source body
+
+    # Round the finger's width and length to 10 nm: the generator grows them
+    # by half each way from the centre, and a half off the 5 nm grid would
+    # move the device against its pins
+    set w [expr {round($w * 100.0) / 100.0}]
+    set l [expr {round($l * 100.0) / 100.0}]
     set sign [expr {$side eq "up" ? 1 : -1}]
     set parameters [list w $w l $l nf $nf guard $guard topc 1 botc 1 full_metal 1]
     if {$guard} {
         lappend parameters [expr {$side eq "up" ? "viagt" : "viagb"}] 100
     }
-    set def [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 {*}$parameters]
+    set def [make_gencell sky130::sky130_fd_pr__${type}_01v8 {*}$parameters]
 
     # Find the contact columns and the gate contacts
     set pitch [expr {$l + 2 * [dict get $sky130::ruleset gate_to_diffcont]}]
@@ -134,6 +170,8 @@ proc layout_fingers {width fingers {widest 10.0}} {
 
 # Place a described device with its centre at x y; return its pins there
 proc place_device {device x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     box values [um $x] [um $y] [um $x] [um $y]
     set instance [getcell [dict get $device def] child 0 0]
     select cell $instance
@@ -171,7 +209,6 @@ proc row_positions {devices x gap} {
 # the two; such a net must then have a corridor x, so the call returns the
 # nets it split and the caller places the corridor again.
 proc route_channel {name pins corridor} {
-    global wiring
     set split {}
     while 1 {
         set result [pack_channel $name $pins $corridor $split]
@@ -247,20 +284,34 @@ proc pack_channel {name pins corridor split} {
             incr placed
         }
         if {$placed == 0} {
-            return [list cycle [cycle_net $order $tracks $below $split]]
+            return [list cycle [cycle_net $order $tracks $below [two_sided $pins]]]
         }
         incr track
     }
     return [list $tracks $track]
 }
 
-# Choose the net to split: the unplaced net that waits on the most others
-proc cycle_net {order tracks below split} {
+# Nets with pins on both sides of a channel
+proc two_sided {pins} {
+    set sides [dict create]
+    foreach pin $pins {
+        dict set sides [lindex $pin 0] [lindex $pin 3] 1
+    }
+    set nets {}
+    dict for {net seen} $sides {
+        if {[dict size $seen] == 2} {lappend nets $net}
+    }
+    return $nets
+}
+
+# Choose the net to split: of the unplaced nets with pins on both sides, the
+# one that waits on the most others. Only such nets can close a cycle.
+proc cycle_net {order tracks below candidates} {
     set best ""
     set most -1
     foreach entry $order {
         set track_name [lindex $entry 0]
-        if {[dict exists $tracks $track_name] || [string match */* $track_name]} continue
+        if {[dict exists $tracks $track_name] || $track_name ni $candidates} continue
         set waiting [llength [lsort -unique [dict get $below $track_name]]]
         if {$waiting > $most} {
             set best $track_name
@@ -301,12 +352,43 @@ proc draw_channel {y0 pins tracks split corridor} {
         draw_track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
         dict lappend centres $net $y
     }
+    set risers {}
     foreach pin $pins {
         lassign $pin net x y side
         set y_track [track_y $y0 [dict get $tracks [track_net $net $side $split]]]
         draw_via1 $x $y
         draw_riser $x $y $y_track
         draw_via1 $x $y_track
+        lappend risers [list $net $x [expr {min($y, $y_track)}] [expr {max($y, $y_track)}] $y $y_track]
     }
+    join_close_risers $risers
     return $centres
+}
+
+# Fill the gap between risers of one net that run closer than met2 spacing
+#
+# Such risers, from a ring and a column say, would leave a notch; their vias
+# at one height would be closer than via spacing, so one via1 covers both.
+proc join_close_risers {risers} {
+    global wiring
+    set count [llength $risers]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $risers $i] net1 x1 low1 high1 ends1_a ends1_b
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $risers $j] net2 x2 low2 high2 ends2_a ends2_b
+            if {$net1 ne $net2 || abs($x1 - $x2) < 1e-6 || abs($x1 - $x2) >= $wiring(riser_gap)} continue
+            set low [expr {max($low1, $low2) - 0.16}]
+            set high [expr {min($high1, $high2) + 0.16}]
+            if {$high <= $low} continue
+            draw_rect metal2 [expr {min($x1, $x2)}] $low [expr {max($x1, $x2)}] $high
+            foreach y1 [list $ends1_a $ends1_b] {
+                foreach y2 [list $ends2_a $ends2_b] {
+                    if {abs($y1 - $y2) < 0.32} {
+                        draw_rect via1 [expr {min($x1, $x2) - 0.13}] [expr {min($y1, $y2) - 0.13}] \
+                            [expr {max($x1, $x2) + 0.13}] [expr {max($y1, $y2) + 0.13}]
+                    }
+                }
+            }
+        }
+    }
 }

@@ -16,15 +16,17 @@ proc device {name type width length fingers nets side} {
 }
 
 # Describe the nfet row, reached from the channel above it
+#
+# The matched sinks and mirror halves sit side by side, sinks outside.
 set lower_left [list \
-    [device XMN3 nfet $bias_diode_width $bias_diode_length 1 {BN BN VSS VSS} up] \
-    [device XMB1 nfet $top_bias_sink_width $sink_length 1 {pt BN VSS VSS} up] \
     [device XMK1 nfet $sink_width $sink_length $sink_fingers {s1 BN VSS VSS} up] \
     [device XMM1 nfet $mirror_width $mirror_length $mirror_fingers {c2 c2 b1 VSS} up] \
-]
-set lower_right [list \
     [device XMM2 nfet $mirror_width $mirror_length $mirror_fingers {Z c2 b2 VSS} up] \
     [device XMK2 nfet $sink_width $sink_length $sink_fingers {s2 BN VSS VSS} up] \
+]
+set lower_right [list \
+    [device XMN3 nfet $bias_diode_width $bias_diode_length 1 {BN BN VSS VSS} up] \
+    [device XMB1 nfet $top_bias_sink_width $sink_length 1 {pt BN VSS VSS} up] \
     [device XMS3 nfet $start_sense_width $start_sense_length 1 {sx nr VSS VSS} up] \
     [device XMS1 nfet $start_inject_width $start_inject_length 1 {BP sx VSS VSS} up] \
     [device XMR1 nfet $ref_unit_width $ref_unit_length 1 {nr nr VSS VSS} up] \
@@ -44,7 +46,6 @@ set upper_right [list \
     [device XMP1 pfet $ref_pfet_width $ref_pfet_length 1 {BP BP VDD VDD} down] \
     [device XMP2 pfet $ref_pfet_width $ref_pfet_length 1 {nr BP VDD VDD} down] \
     [device XMS2 pfet $start_pull_width $start_pull_length 1 {sx nr VDD VDD} down] \
-    [device XCP pfet $decap_width $decap_length 1 {VDD BP VDD VDD} down] \
 ]
 
 # List the units of a resistor chain as {name first_net second_net first_side}
@@ -82,11 +83,7 @@ proc interleave {first second} {
     return $merged
 }
 
-# Order the resistor units
-#
-# The degeneration chain sits in the middle, RTP/RTN and RMP/RMN mirrored
-# about it, and the two bias chains split unit by unit to both sides, where
-# they are interleaved. A dummy at each end has both ends on VSS.
+# Take every other unit of a chain
 proc alternate {units parity} {
     set chosen {}
     set index 0
@@ -96,6 +93,12 @@ proc alternate {units parity} {
     }
     return $chosen
 }
+
+# Order the resistor units
+#
+# The degeneration chain sits in the middle, RTP/RTN and RMP/RMN mirrored
+# about it, and the two bias chains split unit by unit to both sides, where
+# they are interleaved. A dummy at each end has both ends on VSS.
 set reference [chain RB $ref_resistor_units sr VSS down]
 set top_bias [chain RTB $top_bias_units VDD at up]
 set left [concat [chain RTP $top_units VDD a1 down] [chain RMP $mirror_units b1 VSS down] \
@@ -108,7 +111,7 @@ puts "vdba: resistor order [lmap unit $resistor_order {lindex $unit 0}]"
 
 # Describe the resistor array
 set resistor_count [llength $resistor_order]
-set resistor_def [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
+set resistor_def [make_gencell sky130::sky130_fd_pr__res_high_po_0p69 \
     w $res_width l $res_length nx $resistor_count guard 1 viagt 100]
 set resistor_ring [lmap value [cellname list property $resistor_def FIXED_BBOX] {expr {$value / 200.0}}]
 set resistor_pitch [expr {$res_width + 0.48}]
@@ -131,77 +134,89 @@ set resistors [dict create name XR def $resistor_def pins $resistor_pins straps 
     bbox [list [expr {$x1 - $well_margin}] [expr {$y1 - $well_margin}] \
         [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]]]
 
-# Describe the middle band: nfet decap, pair and resistors
+# Describe the middle band: decaps, pair and resistors
 set pair [dict create name Xpair def vdba_pair pins $pair_pins straps {} bbox $pair_bbox]
-set band_left [list [device XCN nfet $decap_width $decap_length 1 {VSS BN VSS VSS} down] $pair]
+set band_left [list \
+    [device XCN nfet $decap_width $decap_length 1 {VSS BN VSS VSS} down] \
+    [device XCP pfet $decap_width $decap_length 1 {VDD BP VDD VDD} up] \
+    $pair \
+]
 set band_right [list $resistors]
 
-# Name the four half channels by the devices that reach them and from where
-set halves [list \
-    lower_a [concat $lower_left $lower_right] up \
-    lower_b [concat $band_left $band_right] down \
-    upper_a [concat $band_left $band_right] up \
-    upper_b [concat $upper_left $upper_right] down \
-]
-
-# Find the nets in more than one half; each gets a line in the corridor
-set seen [dict create]
-foreach {half devices side} $halves {
-    foreach device $devices {
-        foreach pin [dict get $device pins] {
-            lassign $pin net x y pin_side
-            if {$pin_side eq $side} {dict set seen $net $half 1}
-        }
-    }
-}
-set corridor_nets {}
-dict for {net in_halves} $seen {
-    if {[dict size $in_halves] > 1} {lappend corridor_nets $net}
-}
-puts "vdba: corridor lines for $corridor_nets"
-
-# Place the left parts, the corridor and the right parts along x
-set gap 1.0
-set left_end 0
-foreach part [list $lower_left $band_left $upper_left] {
-    lassign [row_positions $part 0 $gap] placed end
-    set left_end [expr {max($left_end, $end)}]
-}
-set corridor [dict create]
-set index 0
-foreach net $corridor_nets {
-    dict set corridor $net [expr {$left_end + $gap + ($index + 0.5) * $wiring(corridor_pitch)}]
-    incr index
-}
-set right_start [expr {$left_end + 2 * $gap + $index * $wiring(corridor_pitch)}]
-set rows [dict create]
-foreach {row left right row_gap} [list lower $lower_left $lower_right 0 band $band_left $band_right $gap \
-        upper $upper_left $upper_right 0] {
-    lassign [row_positions $left 0 $row_gap] placed_left
-    lassign [row_positions $right $right_start $row_gap] placed_right
-    dict set rows $row [concat $placed_left $placed_right]
-}
-
-# Pack each half channel with pin x final
-proc half_pins {placed side} {
+# Collect the pins of a row that reach a channel from one side
+proc side_pins {placed side} {
     set pins {}
     foreach entry $placed {
-        lassign $entry device x
+        lassign $entry device x y
         foreach pin [dict get $device pins] {
             lassign $pin net px py pin_side
-            if {$pin_side eq $side} {lappend pins [list $net [expr {$px + $x}] $py $side]}
+            if {$pin_side eq $side} {lappend pins [list $net [expr {$px + $x}] [expr {$py + $y}] $side]}
         }
     }
     return $pins
 }
-set tracks [dict create]
-set counts [dict create]
-foreach {half row side} {lower_a lower up lower_b band down upper_a band up upper_b upper down} {
-    lassign [pack_tracks $half [half_pins [dict get $rows $row] $side] $corridor] packed count
-    dict set tracks $half $packed
-    dict set counts $half $count
+
+# Place the left parts, the corridor and the right parts along x
+proc place_rows {corridor_nets} {
+    global lower_left lower_right band_left band_right upper_left upper_right wiring
+    set gap 1.0
+    set left_end 0
+    foreach part [list $lower_left $band_left $upper_left] {
+        lassign [row_positions $part 0 $gap] placed end
+        set left_end [expr {max($left_end, $end)}]
+    }
+    set corridor [dict create]
+    set index 0
+    foreach net $corridor_nets {
+        dict set corridor $net [expr {$left_end + $gap + ($index + 0.5) * $wiring(corridor_pitch)}]
+        incr index
+    }
+    set right_start [expr {$left_end + 2 * $gap + $index * $wiring(corridor_pitch)}]
+    set rows [dict create]
+    foreach {row left right row_gap} [list lower $lower_left $lower_right 0 \
+            band $band_left $band_right $gap upper $upper_left $upper_right 0] {
+        lassign [row_positions $left 0 $row_gap] placed_left
+        lassign [row_positions $right $right_start $row_gap] placed_right
+        dict set rows $row [lmap entry [concat $placed_left $placed_right] {list {*}$entry 0}]
+    }
+    return [list $rows $corridor]
 }
-puts "vdba: tracks per half channel $counts"
+
+# Route both channels, widening the corridor until it holds every net split
+#
+# A net in both channels has a corridor line from the start; a channel may
+# split more nets, which need lines too.
+proc row_nets {devices side} {
+    set nets {}
+    foreach device $devices {
+        foreach pin [dict get $device pins] {
+            if {[lindex $pin 3] eq $side} {lappend nets [lindex $pin 0]}
+        }
+    }
+    return [lsort -unique $nets]
+}
+set band [concat $band_left $band_right]
+set lower_nets [concat [row_nets [concat $lower_left $lower_right] up] [row_nets $band down]]
+set upper_nets [concat [row_nets $band up] [row_nets [concat $upper_left $upper_right] down]]
+set corridor_nets [lsort -unique [lmap net $lower_nets {
+    if {$net ni $upper_nets} continue
+    set net
+}]]
+while 1 {
+    lassign [place_rows $corridor_nets] rows corridor
+    set lower_pins [concat [side_pins [dict get $rows lower] up] [side_pins [dict get $rows band] down]]
+    set upper_pins [concat [side_pins [dict get $rows band] up] [side_pins [dict get $rows upper] down]]
+    lassign [route_channel lower $lower_pins $corridor] lower_tracks lower_count lower_split
+    lassign [route_channel upper $upper_pins $corridor] upper_tracks upper_count upper_split
+    set missing {}
+    foreach net [concat $lower_split $upper_split] {
+        if {$net ni $corridor_nets && $net ni $missing} {lappend missing $net}
+    }
+    if {$missing eq {}} break
+    lappend corridor_nets {*}$missing
+}
+puts "vdba: corridor lines for $corridor_nets"
+puts "vdba: $lower_count tracks below the band (split $lower_split), $upper_count above (split $upper_split)"
 
 # Stack rows and channels from y = 0 up
 proc extreme {placed index function} {
@@ -209,44 +224,31 @@ proc extreme {placed index function} {
     return [tcl::mathfunc::$function {*}$values]
 }
 set lower_channel 0.0
-set lower_height [channel_height [dict get $counts lower_a] [dict get $counts lower_b]]
-set band_y [expr {$lower_channel + $lower_height - [extreme [dict get $rows band] 1 min]}]
+set band_y [expr {$lower_channel + [channel_height $lower_count] - [extreme [dict get $rows band] 1 min]}]
 set upper_channel [expr {$band_y + [extreme [dict get $rows band] 3 max]}]
-set upper_height [channel_height [dict get $counts upper_a] [dict get $counts upper_b]]
-set upper_row_y [expr {$upper_channel + $upper_height}]
+set upper_row_y [expr {$upper_channel + [channel_height $upper_count]}]
 
 # Place the devices, the nfet row hanging below y = 0 and the pfet row standing on its channel
-set final [dict create]
 foreach row {lower band upper} {
-    set pins {}
+    set placed {}
     foreach entry [dict get $rows $row] {
         lassign $entry device x
         lassign [dict get $device bbox] x1 y1 x2 y2
         set y [dict get [dict create lower [expr {-$y2}] band $band_y upper [expr {$upper_row_y - $y1}]] $row]
-        lappend pins {*}[place_device $device $x $y]
+        set x [on_grid $x]
+        set y [on_grid $y]
+        place_device $device $x $y
+        lappend placed [list $device $x $y]
     }
-    dict set final $row $pins
+    dict set rows $row $placed
 }
 
-# Route the half channels
-proc pins_on {pins side} {
-    set chosen {}
-    foreach pin $pins {
-        if {[lindex $pin 3] eq $side} {lappend chosen $pin}
-    }
-    return $chosen
-}
-set track_base [dict create lower_a 0 lower_b [dict get $counts lower_a] upper_a 0 upper_b [dict get $counts upper_a]]
-set channel_y [dict create lower_a $lower_channel lower_b $lower_channel upper_a $upper_channel upper_b $upper_channel]
-set net_tracks [dict create]
-foreach {half row side} {lower_a lower up lower_b band down upper_a band up upper_b upper down} {
-    set y0 [dict get $channel_y $half]
-    set first [dict get $track_base $half]
-    set upper_base [dict get $track_base [lindex [split $half _] 0]_b]
-    draw_half $y0 $first $upper_base [pins_on [dict get $final $row] $side] [dict get $tracks $half] $corridor
-    dict for {net track} [dict get $tracks $half] {
-        dict lappend net_tracks $net [track_y $y0 [expr {$first + $track}] $upper_base]
-    }
+# Route the channels
+set lower_pins [concat [side_pins [dict get $rows lower] up] [side_pins [dict get $rows band] down]]
+set upper_pins [concat [side_pins [dict get $rows band] up] [side_pins [dict get $rows upper] down]]
+set net_tracks [draw_channel $lower_channel $lower_pins $lower_tracks $lower_split $corridor]
+dict for {net ys} [draw_channel $upper_channel $upper_pins $upper_tracks $upper_split $corridor] {
+    dict lappend net_tracks $net {*}$ys
 }
 
 # Draw the corridor lines
@@ -262,10 +264,10 @@ foreach net {VP VN Z BN BP VDD VSS} {
         set ys [dict get $net_tracks $net]
         port_label $net metal2 [dict get $corridor $net] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
     } elseif {[dict exists $net_tracks $net]} {
-        set xs {}
-        dict for {row pins} $final {
-            foreach pin $pins {if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 1]}}
-        }
+        set xs [lmap pin [concat $lower_pins $upper_pins] {
+            if {[lindex $pin 0] ne $net} continue
+            lindex $pin 1
+        }]
         port_label $net metal1 [tcl::mathfunc::min {*}$xs] [lindex [dict get $net_tracks $net] 0]
     } else {
         error "port $net has no pin"
@@ -274,7 +276,9 @@ foreach net {VP VN Z BN BP VDD VSS} {
 
 # Write the cells
 select top cell
-puts "vdba: bbox [lmap value [box values] {expr {$value / 200.0}}] um"
+lassign [lmap value [box values] {expr {$value / 200.0}}] x1 y1 x2 y2
+puts [format "vdba: bbox (%.3f, %.3f) to (%.3f, %.3f) um, %.1f x %.1f um, %.0f um2" \
+    $x1 $y1 $x2 $y2 [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
 file mkdir build/mag build/gds
 set cells [lsearch -all -inline -not [cellname list allcells] "(UNNAMED)"]
 cd build/mag

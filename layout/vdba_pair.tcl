@@ -1,8 +1,5 @@
 # Input pair of the vdba block
 
-# Draws cell vdba_pair centred on its origin and leaves in pair_pins the pins
-# that the top cell routes ({net x y side}) and in pair_bbox its extent.
-
 cellname create vdba_pair
 load vdba_pair
 
@@ -22,12 +19,15 @@ proc pair_device {name side} {
     return [mos_device $name nfet $pair_finger_width $pair_length $pair_fingers $nets $side 0]
 }
 
+# Order the rows: p side and n side cross between them
 set pair_rows {
     up {XMD1 XM1A XM2A XMD2}
     down {XMD3 XM2B XM1B XMD4}
 }
 
-# Place the rows, the upper one reached from above, the lower one from below
+# Place the rows about the origin, the upper one reached from above, the lower one from below
+#
+# pair_pins collects the pins that the top cell routes, {net x y side}.
 set pair_pins {}
 set pair_extent {1e9 1e9 -1e9 -1e9}
 foreach {side names} $pair_rows {
@@ -37,7 +37,7 @@ foreach {side names} $pair_rows {
     set y [expr {($side eq "up" ? 1 : -1) * ($half_height + $pair_row_gap / 2.0)}]
     foreach entry $placed {
         lassign $entry device x
-        set x [expr {$x - $row_end / 2.0}]
+        set x [on_grid [expr {$x - $row_end / 2.0}]]
         lappend pair_pins {*}[place_device $device $x $y]
         lassign [dict get $device bbox] x1 y1 x2 y2
         set pair_extent [list [expr {min([lindex $pair_extent 0], $x + $x1)}] \
@@ -47,7 +47,10 @@ foreach {side names} $pair_rows {
     }
 }
 
-# Centre lines of the guard ring
+# Find the centre lines of the guard ring
+#
+# The ring keeps 0.9 um from the devices at the sides, where each device's
+# gate strap and via reach 0.6 um left of its first contact column.
 lassign $pair_extent ring_x1 ring_y1 ring_x2 ring_y2
 set ring_x1 [expr {$ring_x1 - 0.9}]
 set ring_x2 [expr {$ring_x2 + 0.9}]
@@ -76,4 +79,4 @@ lappend pair_pins [list VSS [expr {$ring_x2 - 0.5}] $ring_y2 up]
 lappend pair_pins [list VSS [expr {$ring_x2 - 0.5}] $ring_y1 down]
 
 # Report the cell
-puts "vdba_pair: [llength $pair_pins] pins, bbox $pair_bbox"
+puts "vdba_pair: [llength $pair_pins] pins, bbox [lmap value $pair_bbox {format %.3f $value}] um"
