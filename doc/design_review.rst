@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of illquad was reviewed before design work began, by reviewers who saw only the statement of work and the plan. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the project. A finding whose part is not built yet names the step of the plan that will cover it, and it stays open until then.
+This table keeps the findings of the design review of the plan, made before design work began from the statement of work and the plan alone, and of a second review of the same plan. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the project. A finding whose part is not built yet names the step of the plan that will cover it, and it stays open until then.
 
 First review
 ------------
