@@ -41,13 +41,13 @@ let bottom = v(p) - 0.2
 let top = v(p) + 0.2
 
 * sweep the swing, keeping each branch's current and drain voltages
-foreach device xm1a xm1b xm2a xm2b xmk1 xmk2 xmm1 xmm2
+foreach device xm1a xm1b xm2a xm2b xmk xmm1 xmm2
   save @m.xdut.xgm.$device$nfet$id @m.xdut.xgm.$device$nfet$vds @m.xdut.xgm.$device$nfet$vdsat
 end
 foreach device xmt1 xmt2 xmc1 xmc2
   save @m.xdut.xgm.$device$pfet$id @m.xdut.xgm.$device$pfet$vds @m.xdut.xgm.$device$pfet$vdsat
 end
-save p xdut.xgm.s1 xdut.xgm.s2 @r.xdut.xgm.xrd1.x0.rbody[i]
+save p xdut.xgm.s1 xdut.xgm.s2 xdut.xgm.t @r.xdut.xgm.xrdp1.x0.rbody[i] @r.xdut.xgm.xrdn1.x0.rbody[i]
 dc vp $&bottom $&top 5m
 
 * least current, its ratio to the bias at the sweep's middle, least Vds margin
@@ -57,7 +57,7 @@ let swing_vpp = p[$&last] - p[0]
 let bias_offset_mv = (p[$&middle] - $core)*1e3
 echo "swing_vpp = $&swing_vpp"
 echo "bias_offset_mv = $&bias_offset_mv"
-foreach device xm1a xm1b xm2a xm2b xmk1 xmk2 xmm1 xmm2
+foreach device xm1a xm1b xm2a xm2b xmk xmm1 xmm2
   let current = @m.xdut.xgm.$device$nfet$id
   let headroom = @m.xdut.xgm.$device$nfet$vds - @m.xdut.xgm.$device$nfet$vdsat
   let least_ua = vecmin(current)*1e6
@@ -78,14 +78,18 @@ foreach device xmt1 xmt2 xmc1 xmc2
   echo "vds_margin_{$device}_mv = $&margin_mv"
 end
 
-* pair sources at the swing's bottom
+* pair sources and tail at the swing's bottom
 let vs1_bottom = v(xdut.xgm.s1)[0]
 let vs2_bottom = v(xdut.xgm.s2)[0]
+let vt_bottom = vecmin(v(xdut.xgm.t))
 echo "vs1_bottom_v = $&vs1_bottom"
 echo "vs2_bottom_v = $&vs2_bottom"
+echo "vt_least_v = $&vt_bottom"
 
-* degeneration resistance from the chain's current at the swing's top
-let rd_ohm = abs((v(xdut.xgm.s1)[$&last] - v(xdut.xgm.s2)[$&last])/@r.xdut.xgm.xrd1.x0.rbody[i][$&last])
+* degeneration resistance, both halves, at the swing's middle
+let rdp = (v(xdut.xgm.s1)[$&middle] - v(xdut.xgm.t)[$&middle])/@r.xdut.xgm.xrdp1.x0.rbody[i][$&middle]
+let rdn = (v(xdut.xgm.s2)[$&middle] - v(xdut.xgm.t)[$&middle])/@r.xdut.xgm.xrdn1.x0.rbody[i][$&middle]
+let rd_ohm = abs(rdp) + abs(rdn)
 echo "rd_ohm = $&rd_ohm"
 .endc
 .end

@@ -17,12 +17,11 @@ proc device {name type width length fingers nets side} {
 
 # Describe the nfet row, reached from the channel above it
 #
-# The matched sinks and mirror halves sit side by side, sinks outside.
+# The tail sits beside the matched mirror halves.
 set lower_left [list \
-    [device XMK1 nfet $sink_width $sink_length $sink_fingers {s1 BN VSS VSS} up] \
+    [device XMK nfet $tail_width $sink_length $tail_fingers {t BN VSS VSS} up] \
     [device XMM1 nfet $mirror_width $mirror_length $mirror_fingers {c2 c2 b1 VSS} up] \
     [device XMM2 nfet $mirror_width $mirror_length $mirror_fingers {Z c2 b2 VSS} up] \
-    [device XMK2 nfet $sink_width $sink_length $sink_fingers {s2 BN VSS VSS} up] \
 ]
 set lower_right [list \
     [device XMN3 nfet $bias_diode_width $bias_diode_length 1 {BN BN VSS VSS} up] \
@@ -96,7 +95,7 @@ proc alternate {units parity} {
 
 # Order the resistor units
 #
-# The degeneration chain sits in the middle, RTP/RTN and RMP/RMN mirrored
+# The degeneration halves sit in the middle, RTP/RTN and RMP/RMN mirrored
 # about it, and the two bias chains split unit by unit to both sides, where
 # they are interleaved. A dummy at each end has both ends on VSS.
 set reference [chain RB $ref_resistor_units sr VSS down]
@@ -106,7 +105,7 @@ set left [concat [chain RTP $top_units VDD a1 down] [chain RMP $mirror_units b1 
 set right [concat [chain RTN $top_units VDD a2 down] [chain RMN $mirror_units b2 VSS down] \
     [interleave [alternate $reference 1] [alternate $top_bias 1]]]
 set resistor_order [concat {{XRDUM1 VSS VSS down}} [lreverse $left] \
-    [chain RD $degeneration_units s1 s2 down] $right {{XRDUM2 VSS VSS down}}]
+    [chain RDP $degeneration_half_units s1 t down] [chain RDN $degeneration_half_units s2 t down] $right {{XRDUM2 VSS VSS down}}]
 puts "vdba: resistor order [lmap unit $resistor_order {lindex $unit 0}]"
 
 # Describe the resistor array

@@ -347,7 +347,7 @@ refused "garbled line" {line 701 .* is not 'time value'} {thd_of [file join $thd
 
 puts "-- check deck at every corner: signoff sim signoff/vdba_check.toml check --schematic"
 set corner_names [corners]
-set nfets {xm1a xm1b xm2a xm2b xmk1 xmk2 xmm1 xmm2}
+set nfets {xm1a xm1b xm2a xm2b xmk xmm1 xmm2}
 set pfets {xmt1 xmt2 xmc1 xmc2}
 set branches {xm1a xm1b xm2a xm2b xmc1 xmc2 xmm1 xmm2 xmt1 xmt2}
 set current_sources [concat $nfets $pfets]

@@ -35,10 +35,10 @@ foreach dummy {MD1 MD2 MD3 MD4} {
     device $dummy sky130_fd_pr/nfet_01v8 {D VSS G VSS S VSS B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
 }
 
-# degeneration and sinks
-chain RD s1 s2 $degeneration_units
-device MK1 sky130_fd_pr/nfet_01v8 {D s1 G BN S VSS B VSS} [list L $sink_length W $sink_width nf $sink_fingers]
-device MK2 sky130_fd_pr/nfet_01v8 {D s2 G BN S VSS B VSS} [list L $sink_length W $sink_width nf $sink_fingers]
+# degeneration halves and one common tail, whose noise is common mode
+chain RDP s1 t $degeneration_half_units
+chain RDN s2 t $degeneration_half_units
+device MK sky130_fd_pr/nfet_01v8 {D t G BN S VSS B VSS} [list L $sink_length W $tail_width nf $tail_fingers]
 
 # degenerated top sources
 chain RTP VDD a1 $top_units
