@@ -18,7 +18,7 @@ First review
    * - 1
      - A folded branch biased at 20 uA cuts off on a signal peak of 24 uA, and THD jumps.
      - serious
-     - Every branch carries at least 1.3 times its peak signal current. In the vdba block the pair sinks carry 12 and the top sources 24 reference units, against a peak of about 18 uA a side.
+     - Every branch carries at least 1.3 times its peak signal current. In the vdba block the tail carries 24 and each top source 24 reference units, so 12 fold, against a peak of about 18 uA a side.
      - The check deck (``signoff sim signoff/vdba_check.toml check --schematic``) prints the least current of every output branch over the 0.4 Vpp swing at every corner.
    * - 2
      - The pair sources sit 0.3 V to 0.5 V above VSS, so gmbs lowers Gm by 10 % to 20 %.
@@ -79,7 +79,7 @@ First review
      - The transconductor's noise was estimated at 23 nV/rtHz, and the probes give 32 nV/rtHz to 77 nV/rtHz.
      - serious
      - The output topology is a design study with recorded attempts.
-     - The gm bench's ``noise_nv`` at every corner, and the device shares at tt 27 C and 125 C in ``doc/vdba_noise_study.md``. The row is unmet, see the pending list.
+     - The gm bench's ``noise_nv`` at every corner, and the device shares at tt 27 C and 125 C of each attempt in ``doc/vdba_noise_study.md``. Three attempts bring it from 37.0 to 51.7 nV/rtHz down to 27.3 to 39.3 nV/rtHz after extraction, and the row is unmet, see the pending list.
    * - 14
      - The signed benches probed inner devices, which the extracted netlist renumbers.
      - serious
@@ -88,8 +88,8 @@ First review
    * - 15
      - At gm/ID 5 to 9 the pair sources fall to 0.09 V to 0.17 V at ss -40 C.
      - serious
-     - The pair runs at gm/ID 13 at tt, set by its own headroom.
-     - The check deck's least pair source voltage at ss_cold with VP 0.2 V below the core level.
+     - The pair runs near gm/ID 13 at tt, set by its own headroom, and its sinks are one common tail below the degeneration.
+     - The check deck's least pair source voltage at ss_cold with VP 0.2 V below the core level (0.260 V), and the tail's least voltage (0.218 V) and Vds margin (29 mV at ff_hot).
    * - 16
      - A row out of reach could never stand at a release.
      - moderate

@@ -459,5 +459,50 @@ check "noise rises by 4kTR of 10 kOhm, [format %.2f $expected_rise] nV/rtHz, wit
         $::noise_plain $::noise_resistor $rise [expr {100*$d}]]
 }
 
+# Degeneration noise against its hand figure
+
+# A noise voltage e in series with one half of Rd drives the loop current
+# e/(Rd + 2/gm') through both sources, and z takes twice it, so referred to
+# the input it is e*(gm + gmbs)/gm, with gm and gmbs of one side.
+puts "-- noise shares at tt: signoff sim signoff/vdba_check.toml shares --schematic --corner tt"
+proc shares_at {corner} {
+    set out [file join $::work signoff.shares]
+    set command [list signoff sim signoff/vdba_check.toml shares --schematic --corner $corner \
+        --samples 0 -j 2 --out $out]
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        error "[join $command] failed: $output"
+    }
+    set folder [file join $out spec shares $corner]
+    return [dict merge [read_figures [file join $folder run.log]] [read_figures [file join $folder post.log]]]
+}
+proc degeneration_hand {op} {
+    set gm [expr {[figure $op gm_xm1a_us] + [figure $op gm_xm1b_us]}]
+    set gmbs [expr {[figure $op gmbs_xm1a_us] + [figure $op gmbs_xm1b_us]}]
+    set half [expr {[figure $op rd_ohm]/2.0}]
+    set kelvin 300.15
+    return [expr {sqrt(4*1.380649e-23*$kelvin*$half)*(1.0 + $gmbs/$gm)*1e9}]
+}
+proc degeneration_sim {shares} {
+    set share [figure $shares share_xgm_xrdp1]
+    return [expr {sqrt($share/100.0)*[figure $shares noise_nv]}]
+}
+set shares {}
+check "shares bench runs at tt" {
+    set ::shares [shares_at tt]
+    return ": noise_nv = [figure $::shares noise_nv], share of XRDP1 [figure $::shares share_xgm_xrdp1] %"
+}
+check "half of Rd within 15% of 4kTR times (1 + gmbs/gm) at tt" {
+    set hand [degeneration_hand [dict get $::checks tt]]
+    set sim [degeneration_sim $::shares]
+    set d [compare::relative $sim $hand 0.15]
+    return [format ": hand %.3f nV/rtHz, .noise %.3f nV/rtHz, difference %+.2f%%" $hand $sim [expr {100*$d}]]
+}
+refused "a hand figure twice too large" {differs} {
+    compare::relative [degeneration_sim $::shares] [expr {2*[degeneration_hand [dict get $::checks tt]]}] 0.15
+}
+refused "shares without the degeneration" {no figure share_xgm_xrdp1} {
+    degeneration_sim [dict remove $::shares share_xgm_xrdp1]
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

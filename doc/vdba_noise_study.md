@@ -8,7 +8,7 @@ The transconductor of the `vdba` block must meet 26 nV/√Hz at its input at 1 M
 
 The input pair is nfet_01v8, L = 1 µm, two devices a side in a cross-quad, with two res_high_po units (5.76 kΩ at tt) between the sources and one nfet sink (W = 24 µm, L = 2 µm) under each source. Each pair drain is fed by a pfet top source (W = 48 µm, L = 1 µm) with one resistor unit to VDD, and folds through a pfet cascode (W = 24 µm, L = 0.75 µm, gate on VSS) into z on side p and into a degenerated nfet mirror (W = 20 µm, L = 2 µm, one unit in each source) on side n. The cascode gates sit on VSS because the cascode's own Vsg holds the fold nodes between 1.1 V and 1.35 V over the corners, which leaves 64 mV or more of Vds margin on every top source and cascode. Every current is a multiple of the constant-gm reference's unit: 12 units in each sink and 24 in each top source, so 12 units fold. The current-mirror OTA was rejected before this attempt because its pfet diode loads put the pair drains at 0.68 V at ss −40 C, which pushes the pair into triode at the top of the swing, and its short-channel mirrors moved K by 35 % over the corners in a schematic run.
 
-The sizes are in `xschem/vdba.params`.
+The sizes of attempt 1 are kept in `study/attempt1/` and in the history of `xschem/vdba.params`.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -47,14 +47,16 @@ The sinks set the floor of this attempt. They carry 12 units each with 80 mV to 
 
 ### THD, supply and headroom
 
-THD of the z current at 100 kHz with 0.4 Vpp at VP, harmonics 2 to 9, same run:
+THD of the z current at 100 kHz with 0.4 Vpp at VP, harmonics 2 to 9, supply current and k, same run:
 
 | Corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | THD (dB) | −45.8 | −41.8 | −50.8 | −42.5 | −51.3 | −41.5 | −50.6 |
 | Supply (µA) | 151.3 | 129.1 | 180.8 | 118.4 | 164.3 | 145.9 | 206.1 |
 
-The supply current at ff 125 C is 206.1 µA against the 220 µA of the binding row.
+| k | 1.572 | 1.601 | 1.551 | 1.634 | 1.583 | 1.564 | 1.513 |
+
+The supply current at ff 125 C is 206.1 µA against the 220 µA of the binding row. In 40 mismatch samples at tt, k lies between 1.513 and 1.629.
 
 Least current of each branch over the swing, as a fraction of its bias, and least Vds − Vdsat, from the check deck (`signoff sim signoff/vdba_check.toml check --schematic`). A branch must keep 0.231 of its bias to carry 1.3 times its peak signal current.
 
@@ -74,4 +76,171 @@ The pair sources stay at 0.244 V or more at ss −40 C with VP 0.2 V below the c
 
 ### Verdict
 
-Attempt 1 meets k, THD, supply and phase on the schematic and misses the noise row by a factor of 1.4 to 2. Its figures after extraction are in `doc/vdba.md`. The next attempts are the subject of the noise study issue.
+Attempt 1 meets k, THD, supply and phase on the schematic and misses the noise row by a factor of 1.4 to 2. The sinks carry a third of the noise power.
+
+## How the attempts are run
+
+Each attempt is a folder `study/attemptN/` with its `vdba.params`, its `vdba_gm.cell.tcl` and its check deck. You run one with
+
+    bash study/run_attempt.sh N
+
+which copies the project into `build/study/attemptN/`, puts the attempt's files in place, exports the netlists and runs the gm bench at every corner and in 40 samples, the check deck at every corner and the noise shares at tt, tt_hot and ss_hot, all on the schematic. The figures of attempts 2 to 4 below come from that script. Groups that carry less than 0.05 % are left out of the share tables.
+
+## Attempt 2: one common tail in place of the two sinks
+
+Rd is split into two units, one from each source to a tail node t, and one sink of 24 units (W = 48 µm, L = 2 µm) takes both currents from t. A noise current of the tail divides equally into both sides, so it is common mode and does not reach z, while the two separate sinks of attempt 1 each passed x/(1 + x) of their noise to z. The differential degeneration is unchanged. The tail's Vds margin is the price, because t sits one unit's drop below the sources.
+
+| Corner | k | 1 MHz (nV/√Hz) | 10 MHz (nV/√Hz) | 1 kHz to 10 MHz (µVrms) | THD (dB) | Supply (µA) | Phase (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.556 | 35.2 | 30.5 | 106.7 | -44.0 | 151.3 | -0.74 |
+| tt_cold | 1.586 | 31.2 | 26.0 | 93.5 | -41.2 | 129.0 | -0.73 |
+| tt_hot | 1.530 | 40.7 | 36.8 | 125.0 | -45.0 | 180.8 | -0.76 |
+| ss_cold | 1.618 | 31.9 | 27.2 | 96.5 | -41.6 | 118.4 | -0.79 |
+| ss_hot | 1.561 | 41.9 | 38.6 | 129.6 | -44.6 | 164.3 | -0.82 |
+| ff_cold | 1.550 | 30.3 | 24.6 | 90.1 | -40.9 | 145.9 | -0.66 |
+| ff_hot | 1.493 | 39.3 | 34.7 | 119.7 | -45.0 | 206.1 | -0.69 |
+
+k in 40 mismatch samples at tt: 1.492 to 1.601, sigma 0.026.
+
+| Group | tt 27 C (%) | tt 125 C (%) |
+|---|---|---|
+| Input pair | 39.2 | 35.7 |
+| Degeneration | 11.0 | 11.6 |
+| nfet mirror | 21.3 | 22.3 |
+| Mirror resistors | 9.4 | 10.0 |
+| Top sources | 5.2 | 5.7 |
+| Top-source resistors | 13.4 | 14.2 |
+| Top-source bias | 0.2 | 0.2 |
+
+| Device | ss_cold ratio | ss_cold margin (mV) | ff_hot ratio | ff_hot margin (mV) |
+|---|---|---|---|---|
+| XM1A | 0.443 | 636 | 0.582 | 349 |
+| XM2A | 0.461 | 813 | 0.629 | 526 |
+| XMK | 0.984 | 91 | 0.963 | 8 |
+| XMT1 | 0.998 | 98 | 0.997 | 60 |
+| XMT2 | 0.998 | 99 | 0.997 | 63 |
+| XMC1 | 0.246 | 297 | 0.551 | 48 |
+| XMC2 | 0.297 | 286 | 0.617 | 23 |
+| XMM1 | 0.297 | 613 | 0.617 | 476 |
+| XMM2 | 0.300 | 643 | 0.619 | 481 |
+
+Least voltages at ss_cold over the swing: pair source s1 0.245 V, tail node t 0.202 V.
+
+The tail's share falls below 0.05 %, and the noise at 1 MHz falls by 16 % to 21 % at every corner. k at ff_hot (1.493) and in the mismatch run (1.492) falls just below the window, and the tail keeps only 8 mV of Vds margin at ff_hot. The pair now carries 39 % of the noise, and 72 % of the pair's own noise power at 1 MHz at tt is flicker noise.
+
+## Attempt 3: a longer pair, a shorter mirror
+
+The pair devices go from W = 7.75 µm, L = 1 µm to W = 12.4 µm, L = 1.5 µm, 2.4 times the gate area against flicker noise, at a slightly higher W/L that centres k. The mirror goes from L = 2 µm to L = 1.5 µm at the same W, which removes 0.15 degree of lag at f0 that the larger pair and its wiring add. Everything else is attempt 2.
+
+| Corner | k | 1 MHz (nV/√Hz) | 10 MHz (nV/√Hz) | 1 kHz to 10 MHz (µVrms) | THD (dB) | Supply (µA) | Phase (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.590 | 32.2 | 28.9 | 98.6 | -44.3 | 151.3 | -0.69 |
+| tt_cold | 1.614 | 28.3 | 24.7 | 85.8 | -41.5 | 129.0 | -0.69 |
+| tt_hot | 1.562 | 38.0 | 35.1 | 117.3 | -45.8 | 180.8 | -0.71 |
+| ss_cold | 1.647 | 29.0 | 25.8 | 88.6 | -42.0 | 118.4 | -0.74 |
+| ss_hot | 1.593 | 39.2 | 36.7 | 121.6 | -45.6 | 164.3 | -0.77 |
+| ff_cold | 1.577 | 27.4 | 23.4 | 82.5 | -41.3 | 145.9 | -0.62 |
+| ff_hot | 1.524 | 36.5 | 33.2 | 112.2 | -45.8 | 206.1 | -0.65 |
+
+k in 40 mismatch samples at tt: 1.525 to 1.637, sigma 0.026.
+
+| Group | tt 27 C (%) | tt 125 C (%) |
+|---|---|---|
+| Input pair | 26.5 | 25.4 |
+| Degeneration | 13.2 | 13.3 |
+| nfet mirror | 27.3 | 26.9 |
+| Mirror resistors | 11.5 | 12.0 |
+| Top sources | 6.0 | 6.3 |
+| Top-source resistors | 15.2 | 15.7 |
+| Top-source bias | 0.1 | 0.1 |
+
+| Device | ss_cold ratio | ss_cold margin (mV) | ff_hot ratio | ff_hot margin (mV) |
+|---|---|---|---|---|
+| XM1A | 0.435 | 618 | 0.586 | 323 |
+| XM2A | 0.452 | 794 | 0.620 | 497 |
+| XMK | 0.986 | 107 | 0.973 | 29 |
+| XMT1 | 0.998 | 97 | 0.997 | 61 |
+| XMT2 | 0.998 | 98 | 0.997 | 64 |
+| XMC1 | 0.231 | 296 | 0.542 | 48 |
+| XMC2 | 0.277 | 297 | 0.594 | 49 |
+| XMM1 | 0.277 | 610 | 0.594 | 482 |
+| XMM2 | 0.282 | 658 | 0.596 | 514 |
+
+Least voltages at ss_cold over the swing: pair source s1 0.260 V, tail node t 0.218 V.
+
+Flicker noise falls from 72 % to 51 % of the pair's own noise power at 1 MHz at tt. Every row but noise is met on the schematic, the tail keeps 29 mV at ff_hot, and every branch keeps at least 0.231 of its bias, the 1.3 times of the design rule. This is the best attempt, and it is the one laid out and signed off (see `doc/vdba.md`). After extraction it gives 27.3 nV/√Hz (ff_cold) to 39.3 nV/√Hz (ss_hot).
+
+## Attempt 4: the pair in a deep n-well with its bodies on its sources
+
+With the bodies tied to their sources the pair has no body effect, so gmbs no longer adds to x and the pair's Vgs falls. To keep k in its window the pair is made smaller (W = 7 µm, L = 1.5 µm), because Gm is fixed by K and R5. Everything else is attempt 3. The run models the deep n-well only as the bodies' connection, without the well's capacitance.
+
+| Corner | k | 1 MHz (nV/√Hz) | 10 MHz (nV/√Hz) | 1 kHz to 10 MHz (µVrms) | THD (dB) | Supply (µA) | Phase (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.584 | 34.4 | 29.4 | 103.7 | -45.1 | 151.3 | -0.67 |
+| tt_cold | 1.623 | 30.3 | 25.0 | 90.3 | -41.6 | 129.0 | -0.66 |
+| tt_hot | 1.545 | 40.2 | 35.8 | 122.7 | -47.6 | 180.8 | -0.69 |
+| ss_cold | 1.670 | 30.8 | 25.8 | 92.5 | -42.0 | 118.4 | -0.72 |
+| ss_hot | 1.589 | 41.1 | 37.1 | 126.1 | -47.5 | 164.3 | -0.75 |
+| ff_cold | 1.571 | 29.6 | 23.9 | 87.8 | -41.5 | 145.9 | -0.59 |
+| ff_hot | 1.491 | 39.1 | 34.2 | 118.7 | -47.7 | 206.1 | -0.62 |
+
+k in 40 mismatch samples at tt: 1.516 to 1.630, sigma 0.027.
+
+| Group | tt 27 C (%) | tt 125 C (%) |
+|---|---|---|
+| Input pair | 38.4 | 35.7 |
+| Degeneration | 8.2 | 8.4 |
+| nfet mirror | 24.2 | 24.6 |
+| Mirror resistors | 10.2 | 10.9 |
+| Top sources | 5.3 | 5.8 |
+| Top-source resistors | 13.5 | 14.3 |
+| Top-source bias | 0.1 | 0.1 |
+
+| Device | ss_cold ratio | ss_cold margin (mV) | ff_hot ratio | ff_hot margin (mV) |
+|---|---|---|---|---|
+| XM1A | 0.430 | 531 | 0.595 | 236 |
+| XM2A | 0.452 | 736 | 0.632 | 438 |
+| XMK | 0.986 | 130 | 0.974 | 39 |
+| XMT1 | 0.998 | 97 | 0.997 | 62 |
+| XMT2 | 0.998 | 98 | 0.997 | 66 |
+| XMC1 | 0.220 | 295 | 0.552 | 48 |
+| XMC2 | 0.261 | 298 | 0.599 | 52 |
+| XMM1 | 0.261 | 608 | 0.599 | 482 |
+| XMM2 | 0.265 | 658 | 0.601 | 517 |
+
+Least voltages at ss_cold over the swing: pair source s1 0.283 V, tail node t 0.241 V.
+
+The sources and the tail sit 0.02 V higher at ss_cold and the tail's margin grows to 39 mV at ff_hot, but the noise is 5 % to 8 % above attempt 3, because Gm and so the output devices' contributions are the same, and the smaller pair has more flicker noise. k spreads wider over the corners (1.491 to 1.670) and leaves the window at ff_hot. The deep n-well buys headroom, not noise, and it is not laid out.
+
+## Trials that failed a row
+
+Two more changes were run from attempt 2 on the schematic, with `/tmp` copies of the attempt folder and the same benches. They are recorded here because they bound the levers, and their folders were not kept.
+
+| Change | Noise at ss_hot (nV/√Hz) | What failed |
+|---|---|---|
+| Top sources degenerated by two units (0.28 V at tt) instead of one, with cascodes of W = 48 µm, L = 0.5 µm to make room | 39.4 | XMC1 leaves saturation at ff_hot (−15 mV) and keeps only 0.145 of its bias at ss_cold, k falls to 1.494 |
+| nfet mirror of W = 40 µm with two units of degeneration | 38.8 | phase of Gm at f0 reaches −1.45 degree at ss_hot |
+
+## Floor of attempt 3
+
+The noise contributions of ngspice's .noise are uncorrelated, so the noise that remains when a group is made noiseless is the total times the square root of one less the group's share. From the shares of attempt 3 (`bash study/run_attempt.sh 3`):
+
+| Group made noiseless | Share at ss_hot (%) | Remaining at tt (nV/√Hz) | Remaining at tt_hot (nV/√Hz) | Remaining at ss_hot (nV/√Hz) |
+|---|---|---|---|---|
+| None | 0 | 32.2 | 38.0 | 39.2 |
+| Input pair | 24.6 | 27.6 | 32.8 | 34.1 |
+| Degeneration | 14.0 | 30.0 | 35.4 | 36.4 |
+| Tail and bias | 0.2 | 32.2 | 38.0 | 39.2 |
+| nfet mirror and its resistors | 38.5 | 25.2 | 29.7 | 30.8 |
+| Top sources and their resistors | 22.5 | 28.6 | 33.6 | 34.5 |
+| Cascodes | 0.0 | 32.2 | 38.0 | 39.2 |
+
+The output devices (mirror and top sources with their resistors) stop further progress. Made noiseless together they would leave 24.5 nV/√Hz at ss_hot, the pair's and the degeneration's own, which would meet the row with little to spare. Their noise power is about 4kT·I/V for each, where V is the voltage across its degeneration. The mirror's V is capped near 0.1 V because its diode must sit near z, and the top sources' V is capped near 0.14 V because the cascode gates on VSS put the fold nodes highest at the cold corners, where the top sources keep under 100 mV of margin. Raising either V needs a bias that tracks the corners: a cascode gate bias that holds the fold nodes near 1.1 V at every corner would let the top sources drop 0.35 V, and a weak-inversion mirror with a lower Vgs would let the mirror drop 0.3 V. Each roughly halves its group's noise power, at the cost of a bias branch and of lag at node c2. Raising Gm instead lowers every output contribution, but it needs proportionally more current, and the block already draws 206 µA of its 220 µA at ff_hot.
+
+## Hand check of the figures
+
+The share of one degeneration half is checked against a hand figure in `tests/test_measurements.tcl`. A noise voltage e = √(4kTR) in series with one half drives the loop current e/(Rd + 2/(gm + gmbs)) through both sources, and z takes twice it, so referred to the input it is e·(gm + gmbs)/gm with gm and gmbs of one side. At tt this gives 8.24 nV/√Hz, and .noise gives 8.28 nV/√Hz for XRDP1, 0.4 % apart.
+
+## Where the study stands
+
+The best attempt, attempt 3, gives 27.3 nV/√Hz to 39.3 nV/√Hz after extraction against the 26 nV/√Hz of the binding row, and the row stays on `signoff/pending` with that figure. The three recorded attempts and the trials do not show the row out of reach at 1.8 V, because the two levers of the floor analysis (a tracking cascode bias with heavier top-source degeneration, and a weak-inversion mirror with heavier degeneration) were not tried. An estimate from the shares at ss_hot, halving the noise power of both output groups and removing the pair's flicker noise (51 % of its power at tt), gives about 29.5 nV/√Hz, so the row is likely to stay out of reach within the 220 µA supply row, but that is an estimate and not a recorded attempt.

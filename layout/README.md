@@ -11,7 +11,7 @@ From bottom to top:
 
 | part | contents |
 | --- | --- |
-| nfet row | XMK1 XMM1 XMM2 XMK2, corridor, XMN3 XMB1 XMS3 XMS1 XMR1 XMR2 |
+| nfet row | XMK XMM1 XMM2, corridor, XMN3 XMB1 XMS3 XMS1 XMR1 XMR2 |
 | lower channel | met1 tracks, reached by met2 risers from the row below and the band above |
 | band | XCN XCP and the pair cell `vdba_pair`, corridor, the resistor array |
 | upper channel | as the lower one, for the band and the pfet row |
@@ -22,7 +22,7 @@ From bottom to top:
 - The corridor is a column without devices, between the left and right parts of every row. A
   net that both channels carry has a vertical met2 line there; so does a net that a channel
   splits (see below). The port labels sit on these lines.
-- The matched halves sit side by side: XMK1 XMM1 XMM2 XMK2, XMT1 XMC1 XMC2 XMT2, and the pfet
+- The matched halves sit side by side: XMM1 XMM2 beside the tail XMK, XMT1 XMC1 XMC2 XMT2, and the pfet
   mirror XMP3 XMP1 XMP2.
 - A device wider than 10 um a finger is drawn in more fingers (XMR2: 2 of 8 um); netgen merges
   them again. Finger widths and lengths are rounded to 10 nm (the pair's 3.875 um finger is
@@ -61,11 +61,11 @@ line before `# Report the cell`. Without it, the layout still builds and LVS sti
 ## Resistors
 
 All resistors are units of `sky130_fd_pr__res_high_po_0p69`, `res_width` by `res_length`, in one
-generator array with one guard ring. The degeneration chain RD is in the middle, RTP/RTN and
+generator array with one guard ring. The degeneration halves RDP and RDN are in the middle, RTP/RTN and
 RMP/RMN are mirrored about it, and the bias chains RB and RTB are split unit by unit to both
 sides and interleaved there. With the present sizes the order, left to right, is:
 
-    XRDUM1 XRTB11 XRB7 XRTB9 XRB5 XRTB7 XRTB5 XRB3 XRTB3 XRB1 XRTB1 XRMP1 XRTP1 XRD1 XRD2
+    XRDUM1 XRTB11 XRB7 XRTB9 XRB5 XRTB7 XRTB5 XRB3 XRTB3 XRB1 XRTB1 XRMP1 XRTP1 XRDP1 XRDN1
     XRTN1 XRMN1 XRTB2 XRB2 XRTB4 XRB4 XRTB6 XRTB8 XRB6 XRTB10 XRB8 XRTB12 XRDUM2
 
 `make layout` prints the order for the sizes it read. A unit's ends alternate between bottom and
@@ -103,11 +103,12 @@ All seven are labelled in the top cell, with `port make`, on a met2 corridor lin
 
 ## Results
 
+From `signoff run signoff/vdba.toml` at commit 39668bb, whose drc item runs Magic's full rules and the kit's KLayout deck, and from `make check-guard`:
+
 | item | value |
 | --- | --- |
-| bbox | (0, -10.10) to (88.56, 40.28) um, 88.6 x 50.4 um |
-| area (signoff) | 4454 um2 |
-| Magic DRC, drc(full) | 0 errors |
-| KLayout DRC, kit deck | 0 errors |
-| LVS | match, 7 ports, no property errors |
-| guard ring | PASS, 8 pair gates |
+| bbox | (0, -10.10) to (88.86, 44.91) um, 88.9 x 55.0 um |
+| area (signoff) | 4880 um2 |
+| DRC | no violation |
+| LVS | 54 devices and 7 ports match, no property errors |
+| guard ring | PASS, 8 pair gates inside a closed VSS ring |
