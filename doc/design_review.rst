@@ -64,7 +64,7 @@ First review
      - The R5 values of the paper's tables imply different gm.
      - moderate
      - Each set is reproduced from its own implied gm.
-     - Open until the derivation and the paper-set test (steps 3 and 4).
+     - ``tests/test_derivation.py`` lists the implied gm of every set of Tables 7 to 9 (117.5 uS to 120.9 uS, see ``doc/errata.md``). The paper-set test of illquad is open until step 4.
    * - 11
      - Two 10 pF arrays ringed by dummy units take about 29,000 um2.
      - moderate

@@ -8,6 +8,7 @@ set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/b
 set suites [list \
     [list schematic [list tclsh tests/test_schematic.tcl] plain] \
     [list guard_ring [list $python -m pytest -q tests/test_guard_ring.py] pytest] \
+    [list derivation [list $python -m pytest -q -s tests/test_derivation.py] pytest] \
 ]
 foreach extra [lsort [glob -nocomplain tests/test_*.tcl]] {
     set name [string range [file rootname [file tail $extra]] 5 end]

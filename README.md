@@ -1,6 +1,6 @@
 # illquad
 
-illquad sizes a continuous-time biquad built around one voltage differencing buffered amplifier (VDBA) and its constant-gm bias, and carries the SKY130 blocks that prove the sizing after extraction, over corners and mismatch. The filter topology is that of the reference paper, Single VDBA based Multifunction Filter (section 2). The first block is `vdba`, the transconductor with its constant-gm reference (see [doc/vdba.md](doc/vdba.md)). The low-pass biquad `biquad_lp` and the Tcl sizing tool itself are not built yet.
+illquad sizes a continuous-time biquad built around one voltage differencing buffered amplifier (VDBA) and its constant-gm bias, and carries the SKY130 blocks that prove the sizing after extraction, over corners and mismatch. The filter topology is that of the reference paper, Single VDBA based Multifunction Filter (section 2). The first block is `vdba`, the transconductor with its constant-gm reference (see [doc/vdba.md](doc/vdba.md)). The low-pass biquad `biquad_lp` and the Tcl sizing tool itself are not built yet. The paper's equations are derived again by a sympy test, and the entries that disagree are listed in [doc/errata.md](doc/errata.md).
 
 ## Commands
 
@@ -13,7 +13,7 @@ Other targets are `make netlist`, `make layout`, `make check-guard` (the guard-r
 
 ## Tools
 
-You need the SKY130 kit (`sky130A` under `$PDK_ROOT`), ngspice, xschem 3.4, Magic 8.3, Netgen, KLayout with its Python module (`$PYTHON_EXE`), tclsh 8.6 with tcllib, pytest, and the sign-off command `signoff`. `.ci/run` installs the Debian and PyPI packages and checks that the tools are on the path.
+You need the SKY130 kit (`sky130A` under `$PDK_ROOT`), ngspice, xschem 3.4, Magic 8.3, Netgen, KLayout with its Python module (`$PYTHON_EXE`), tclsh 8.6 with tcllib, pytest and sympy, and the sign-off command `signoff`. `.ci/run` installs the Debian and PyPI packages and checks that the tools are on the path.
 
 `signoff` is the project's sign-off. It runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at every corner of the specification and in mismatch samples, and holds each figure against the specification's table. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in [signoff/pending](signoff/pending), which holds every figure not yet met and every part of the statement of work not yet built, each with its reason.
 
