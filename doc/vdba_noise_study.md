@@ -235,7 +235,7 @@ The noise contributions of ngspice's .noise are uncorrelated, so the noise that 
 | Top sources and their resistors | 22.5 | 28.6 | 33.6 | 34.5 |
 | Cascodes | 0.0 | 32.2 | 38.0 | 39.2 |
 
-The output devices (mirror and top sources with their resistors) stop further progress. Made noiseless together they would leave 24.5 nV/√Hz at ss_hot, the pair's and the degeneration's own, which would meet the row with little to spare. Their noise power is about 4kT·I/V for each, where V is the voltage across its degeneration. The mirror's V is capped near 0.1 V because its diode must sit near z, and the top sources' V is capped near 0.14 V because the cascode gates on VSS put the fold nodes highest at the cold corners, where the top sources keep under 100 mV of margin. Raising either V needs a bias that tracks the corners: a cascode gate bias that holds the fold nodes near 1.1 V at every corner would let the top sources drop 0.35 V, and a weak-inversion mirror with a lower Vgs would let the mirror drop 0.3 V. Each roughly halves its group's noise power, at the cost of a bias branch and of lag at node c2. Raising Gm instead lowers every output contribution, but it needs proportionally more current, and the block already draws 206 µA of its 220 µA at ff_hot.
+The output devices (mirror and top sources with their resistors) stop further progress. Made noiseless together they would leave 24.5 nV/√Hz at ss_hot, the pair's and the degeneration's own, which would meet the row with little to spare. Their noise power is about 4kT·I/V for each, where V is the voltage across its degeneration. The mirror's V is capped near 0.1 V because its diode must sit near z, and the top sources' V is capped near 0.14 V because the cascode gates on VSS put the fold nodes highest at the cold corners, where the top sources keep under 100 mV of margin. Raising either V needs a bias that tracks the corners: a cascode gate bias that holds the fold nodes near 1.1 V at every corner would let the top sources drop 0.35 V, and a weak-inversion mirror with a lower Vgs would let the mirror drop 0.3 V. Each roughly halves its group's noise power, at the cost of a bias branch and of lag at node c2. Raising Gm instead lowers every contribution, but every branch must carry 1.3 times its peak of Gm·0.1 V, so the currents scale with Gm and the noise power falls only as 1/Gm. The block already draws 206 µA of its 220 µA at ff_hot, which leaves room for about 7 % more Gm and 3 % less noise. A tracking cascode bias needs a branch of its own of about four units, 16 µA at ff_hot, which the supply row does not leave either unless the fold current shrinks, and the fold current is already at the 1.3 times of the design rule at ss_cold.
 
 ## Hand check of the figures
 
