@@ -42,3 +42,10 @@ clean:
 .PHONY: long
 long: netlist layout
 	signoff sim signoff/vdba.toml gm --samples 300
+
+# crossings of the specification's ranges, outside CI
+CROSSINGS = ss_cold_1v71,ff_hot_1v71,ss_cold_low_passives,ff_hot_high_passives
+.PHONY: crossings
+crossings: netlist layout
+	signoff sim signoff/vdba_crossings.toml gm --corner $(CROSSINGS) --samples 0
+	signoff sim signoff/vdba_crossings.toml startup --corner $(CROSSINGS) --samples 0

@@ -6,13 +6,13 @@ The transconductor of the `vdba` block must meet 26 nV/√Hz at its input at 1 M
 
 ### Circuit
 
-The input pair is nfet_01v8, L = 1 µm, two devices a side in a cross-quad, with two res_high_po units (5.76 kΩ at tt) between the sources and one nfet sink (W = 24 µm, L = 2 µm) under each source. Each pair drain is fed by a pfet top source (W = 48 µm, L = 1 µm) with one resistor unit to VDD, and folds through a pfet cascode (W = 24 µm, L = 0.75 µm, gate on VSS) into z on side p and into a degenerated nfet mirror (W = 20 µm, L = 2 µm, one unit in each source) on side n. The cascode gates sit on VSS because the cascode's own Vsg holds the fold nodes between 1.1 V and 1.35 V over the corners, which leaves 64 mV or more of Vds margin on every top source and cascode. Every current is a multiple of the constant-gm reference's unit: 12 units in each sink and 24 in each top source, so 12 units fold. The current-mirror OTA was rejected before this attempt because its pfet diode loads put the pair drains at 0.68 V at ss −40 C, which pushes the pair into triode at the top of the swing, and its short-channel mirrors moved K by 35 % over the corners in a schematic run.
+The input pair is nfet_01v8, L = 1 µm, two devices a side in a cross-quad, with two res_high_po units (5.76 kΩ at tt) between the sources and one nfet sink (W = 24 µm, L = 2 µm) under each source. Each pair drain is fed by a pfet top source (W = 48 µm, L = 1 µm) with one resistor unit to VDD, and folds through a pfet cascode (W = 24 µm, L = 0.75 µm, gate on VSS) into z on side p and into a degenerated nfet mirror (W = 20 µm, L = 2 µm, one unit in each source) on side n. The cascode gates sit on VSS because the cascode's own Vsg holds the fold nodes between 1.1 V and 1.35 V over the corners, which leaves 26 mV or more of Vds margin on every top source and cascode. Every current is a multiple of the constant-gm reference's unit: 12 units in each sink and 24 in each top source, so 12 units fold. The current-mirror OTA was rejected before this attempt because its pfet diode loads put the pair drains at 0.68 V at ss −40 C, which pushes the pair into triode at the top of the swing, and its short-channel mirrors moved K by 35 % over the corners in a schematic run.
 
 The sizes of attempt 1 are kept in `study/attempt1/` and in the history of `xschem/vdba.params`.
 
 | Figure | Value | Run |
 |---|---|---|
-| x = (gm + gmbs)·Rd/2 | 1.67 (ff_cold) to 1.88 (ss_cold) | check deck, `signoff sim signoff/vdba_check.toml check --schematic` |
+| x = (gm + gmbs)·Rd/2 | 1.56 (ff_hot) to 1.88 (ss_cold) | check deck, `signoff sim signoff/vdba_check.toml check --schematic` |
 | Gm at tt | 181.9 µS | `signoff sim signoff/vdba.toml gm --schematic` |
 | Pair gm/ID at tt | 13.0 | check deck |
 
@@ -130,45 +130,45 @@ The tail's share falls below 0.05 %, and the noise at 1 MHz falls by 16 % to 21 
 
 ## Attempt 3: a longer pair, a shorter mirror
 
-The pair devices go from W = 7.75 µm, L = 1 µm to W = 12.4 µm, L = 1.5 µm, 2.4 times the gate area against flicker noise, at a slightly higher W/L that centres k. The mirror goes from L = 2 µm to L = 1.5 µm at the same W, which removes 0.15 degree of lag at f0 that the larger pair and its wiring add. Everything else is attempt 2.
+The pair devices go from W = 7.75 µm, L = 1 µm to W = 12.4 µm, L = 1.5 µm, 2.4 times the gate area against flicker noise, at a slightly higher W/L that centres k. The mirror goes from L = 2 µm to L = 1.5 µm at the same W, which removes 0.15 degree of lag at f0 that the larger pair and its wiring add. The top sources (W = 64 µm) and the cascodes (W = 32 µm) are wider than in attempt 2 at the same L and current, for more Vds margin, because at the crossing of ff 125 C with VDD = 1.71 V the top sources of attempt 2's width leave saturation and k falls to 1.495 on the schematic. Everything else is attempt 2.
 
 | Corner | k | 1 MHz (nV/√Hz) | 10 MHz (nV/√Hz) | 1 kHz to 10 MHz (µVrms) | THD (dB) | Supply (µA) | Phase (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.590 | 32.2 | 28.9 | 98.6 | -44.3 | 151.3 | -0.69 |
-| tt_cold | 1.614 | 28.3 | 24.7 | 85.8 | -41.5 | 129.0 | -0.69 |
-| tt_hot | 1.562 | 38.0 | 35.1 | 117.3 | -45.8 | 180.8 | -0.71 |
-| ss_cold | 1.647 | 29.0 | 25.8 | 88.6 | -42.0 | 118.4 | -0.74 |
-| ss_hot | 1.593 | 39.2 | 36.7 | 121.6 | -45.6 | 164.3 | -0.77 |
-| ff_cold | 1.577 | 27.4 | 23.4 | 82.5 | -41.3 | 145.9 | -0.62 |
-| ff_hot | 1.524 | 36.5 | 33.2 | 112.2 | -45.8 | 206.1 | -0.65 |
+| tt | 1.595 | 32.3 | 29.0 | 98.9 | -44.3 | 152.7 | -0.72 |
+| tt_cold | 1.618 | 28.4 | 24.7 | 86.1 | -41.6 | 130.5 | -0.71 |
+| tt_hot | 1.569 | 38.1 | 35.1 | 117.6 | -45.9 | 182.3 | -0.74 |
+| ss_cold | 1.651 | 29.2 | 25.8 | 88.9 | -42.0 | 119.6 | -0.77 |
+| ss_hot | 1.600 | 39.3 | 36.7 | 121.9 | -45.6 | 165.6 | -0.80 |
+| ff_cold | 1.581 | 27.5 | 23.5 | 82.8 | -41.3 | 147.7 | -0.64 |
+| ff_hot | 1.532 | 36.6 | 33.3 | 112.5 | -46.0 | 208.2 | -0.67 |
 
-k in 40 mismatch samples at tt: 1.525 to 1.637, sigma 0.026.
+k in 40 mismatch samples at tt: 1.529 to 1.643, sigma 0.027.
 
 | Group | tt 27 C (%) | tt 125 C (%) |
 |---|---|---|
-| Input pair | 26.5 | 25.4 |
-| Degeneration | 13.2 | 13.3 |
-| nfet mirror | 27.3 | 26.9 |
+| Input pair | 26.3 | 25.3 |
+| Degeneration | 13.1 | 13.2 |
+| nfet mirror | 27.1 | 26.7 |
 | Mirror resistors | 11.5 | 12.0 |
-| Top sources | 6.0 | 6.3 |
-| Top-source resistors | 15.2 | 15.7 |
+| Top sources | 5.4 | 5.7 |
+| Top-source resistors | 16.3 | 16.8 |
 | Top-source bias | 0.1 | 0.1 |
 
 | Device | ss_cold ratio | ss_cold margin (mV) | ff_hot ratio | ff_hot margin (mV) |
 |---|---|---|---|---|
-| XM1A | 0.435 | 618 | 0.586 | 323 |
-| XM2A | 0.452 | 794 | 0.620 | 497 |
+| XM1A | 0.435 | 614 | 0.586 | 307 |
+| XM2A | 0.452 | 788 | 0.620 | 480 |
 | XMK | 0.986 | 107 | 0.973 | 29 |
-| XMT1 | 0.998 | 97 | 0.997 | 61 |
-| XMT2 | 0.998 | 98 | 0.997 | 64 |
-| XMC1 | 0.231 | 296 | 0.542 | 48 |
-| XMC2 | 0.277 | 297 | 0.594 | 49 |
-| XMM1 | 0.277 | 610 | 0.594 | 482 |
-| XMM2 | 0.282 | 658 | 0.596 | 514 |
+| XMT1 | 0.999 | 131 | 0.999 | 118 |
+| XMT2 | 0.999 | 131 | 0.999 | 121 |
+| XMC1 | 0.250 | 297 | 0.551 | 50 |
+| XMC2 | 0.295 | 298 | 0.602 | 47 |
+| XMM1 | 0.295 | 613 | 0.602 | 483 |
+| XMM2 | 0.299 | 655 | 0.604 | 509 |
 
 Least voltages at ss_cold over the swing: pair source s1 0.260 V, tail node t 0.218 V.
 
-Flicker noise falls from 72 % to 51 % of the pair's own noise power at 1 MHz at tt. Every row but noise is met on the schematic, the tail keeps 29 mV at ff_hot, and every branch keeps at least 0.231 of its bias, the 1.3 times of the design rule. This is the best attempt, and it is the one laid out and signed off (see `doc/vdba.md`). After extraction it gives 27.3 nV/√Hz (ff_cold) to 39.3 nV/√Hz (ss_hot).
+Flicker noise falls from 72 % to 51 % of the pair's own noise power at 1 MHz at tt. Every row but noise is met on the schematic, the tail keeps 29 mV at ff_hot, and every branch keeps at least 0.250 of its bias, more than the 0.231 of the design rule. This is the best attempt, and it is the one laid out and signed off (see `doc/vdba.md`). After extraction it gives 27.4 nV/√Hz (ff_cold) to 39.5 nV/√Hz (ss_hot).
 
 ## Attempt 4: the pair in a deep n-well with its bodies on its sources
 
@@ -176,41 +176,41 @@ With the bodies tied to their sources the pair has no body effect, so gmbs no lo
 
 | Corner | k | 1 MHz (nV/√Hz) | 10 MHz (nV/√Hz) | 1 kHz to 10 MHz (µVrms) | THD (dB) | Supply (µA) | Phase (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.584 | 34.4 | 29.4 | 103.7 | -45.1 | 151.3 | -0.67 |
-| tt_cold | 1.623 | 30.3 | 25.0 | 90.3 | -41.6 | 129.0 | -0.66 |
-| tt_hot | 1.545 | 40.2 | 35.8 | 122.7 | -47.6 | 180.8 | -0.69 |
-| ss_cold | 1.670 | 30.8 | 25.8 | 92.5 | -42.0 | 118.4 | -0.72 |
-| ss_hot | 1.589 | 41.1 | 37.1 | 126.1 | -47.5 | 164.3 | -0.75 |
-| ff_cold | 1.571 | 29.6 | 23.9 | 87.8 | -41.5 | 145.9 | -0.59 |
-| ff_hot | 1.491 | 39.1 | 34.2 | 118.7 | -47.7 | 206.1 | -0.62 |
+| tt | 1.589 | 34.5 | 29.5 | 104.0 | -45.1 | 152.7 | -0.69 |
+| tt_cold | 1.627 | 30.4 | 25.0 | 90.6 | -41.6 | 130.5 | -0.68 |
+| tt_hot | 1.551 | 40.3 | 35.9 | 123.0 | -47.7 | 182.3 | -0.71 |
+| ss_cold | 1.673 | 30.9 | 25.9 | 92.7 | -42.1 | 119.6 | -0.74 |
+| ss_hot | 1.595 | 41.2 | 37.1 | 126.4 | -47.6 | 165.6 | -0.78 |
+| ff_cold | 1.574 | 29.7 | 23.9 | 88.1 | -41.5 | 147.7 | -0.62 |
+| ff_hot | 1.498 | 39.2 | 34.3 | 119.0 | -47.9 | 208.2 | -0.64 |
 
-k in 40 mismatch samples at tt: 1.516 to 1.630, sigma 0.027.
+k in 40 mismatch samples at tt: 1.519 to 1.637, sigma 0.028.
 
 | Group | tt 27 C (%) | tt 125 C (%) |
 |---|---|---|
-| Input pair | 38.4 | 35.7 |
-| Degeneration | 8.2 | 8.4 |
-| nfet mirror | 24.2 | 24.6 |
+| Input pair | 38.1 | 35.5 |
+| Degeneration | 8.1 | 8.3 |
+| nfet mirror | 24.0 | 24.4 |
 | Mirror resistors | 10.2 | 10.9 |
-| Top sources | 5.3 | 5.8 |
-| Top-source resistors | 13.5 | 14.3 |
+| Top sources | 4.8 | 5.2 |
+| Top-source resistors | 14.4 | 15.3 |
 | Top-source bias | 0.1 | 0.1 |
 
 | Device | ss_cold ratio | ss_cold margin (mV) | ff_hot ratio | ff_hot margin (mV) |
 |---|---|---|---|---|
-| XM1A | 0.430 | 531 | 0.595 | 236 |
-| XM2A | 0.452 | 736 | 0.632 | 438 |
+| XM1A | 0.430 | 527 | 0.595 | 219 |
+| XM2A | 0.452 | 731 | 0.633 | 421 |
 | XMK | 0.986 | 130 | 0.974 | 39 |
-| XMT1 | 0.998 | 97 | 0.997 | 62 |
-| XMT2 | 0.998 | 98 | 0.997 | 66 |
-| XMC1 | 0.220 | 295 | 0.552 | 48 |
-| XMC2 | 0.261 | 298 | 0.599 | 52 |
-| XMM1 | 0.261 | 608 | 0.599 | 482 |
-| XMM2 | 0.265 | 658 | 0.601 | 517 |
+| XMT1 | 0.999 | 131 | 0.999 | 119 |
+| XMT2 | 0.999 | 132 | 0.999 | 122 |
+| XMC1 | 0.239 | 296 | 0.561 | 50 |
+| XMC2 | 0.279 | 298 | 0.606 | 51 |
+| XMM1 | 0.279 | 611 | 0.606 | 483 |
+| XMM2 | 0.283 | 655 | 0.609 | 513 |
 
 Least voltages at ss_cold over the swing: pair source s1 0.283 V, tail node t 0.241 V.
 
-The sources and the tail sit 0.02 V higher at ss_cold and the tail's margin grows to 39 mV at ff_hot, but the noise is 5 % to 8 % above attempt 3, because Gm and so the output devices' contributions are the same, and the smaller pair has more flicker noise. k spreads wider over the corners (1.491 to 1.670) and leaves the window at ff_hot. The deep n-well buys headroom, not noise, and it is not laid out.
+The sources and the tail sit 0.02 V higher at ss_cold and the tail's margin grows to 39 mV at ff_hot, but the noise is 5 % to 8 % above attempt 3, because Gm and so the output devices' contributions are the same, and the smaller pair has more flicker noise. k spreads wider over the corners (1.498 to 1.673) and leaves the window at ff_hot. The deep n-well buys headroom, not noise, and it is not laid out.
 
 ## Trials that failed a row
 
@@ -227,20 +227,20 @@ The noise contributions of ngspice's .noise are uncorrelated, so the noise that 
 
 | Group made noiseless | Share at ss_hot (%) | Remaining at tt (nV/√Hz) | Remaining at tt_hot (nV/√Hz) | Remaining at ss_hot (nV/√Hz) |
 |---|---|---|---|---|
-| None | 0 | 32.2 | 38.0 | 39.2 |
-| Input pair | 24.6 | 27.6 | 32.8 | 34.1 |
-| Degeneration | 14.0 | 30.0 | 35.4 | 36.4 |
-| Tail and bias | 0.2 | 32.2 | 38.0 | 39.2 |
-| nfet mirror and its resistors | 38.5 | 25.2 | 29.7 | 30.8 |
-| Top sources and their resistors | 22.5 | 28.6 | 33.6 | 34.5 |
-| Cascodes | 0.0 | 32.2 | 38.0 | 39.2 |
+| None | 0 | 32.3 | 38.1 | 39.3 |
+| Input pair | 24.4 | 27.8 | 32.9 | 34.2 |
+| Degeneration | 13.9 | 30.2 | 35.5 | 36.5 |
+| Tail and bias | 0.2 | 32.3 | 38.1 | 39.3 |
+| nfet mirror and its resistors | 38.2 | 25.3 | 29.8 | 30.9 |
+| Top sources and their resistors | 23.0 | 28.6 | 33.5 | 34.5 |
+| Cascodes | 0.0 | 32.3 | 38.1 | 39.3 |
 
-The output devices (mirror and top sources with their resistors) stop further progress. Made noiseless together they would leave 24.5 nV/√Hz at ss_hot, the pair's and the degeneration's own, which would meet the row with little to spare. Their noise power is about 4kT·I/V for each, where V is the voltage across its degeneration. The mirror's V is capped near 0.1 V because its diode must sit near z, and the top sources' V is capped near 0.14 V because the cascode gates on VSS put the fold nodes highest at the cold corners, where the top sources keep under 100 mV of margin. Raising either V needs a bias that tracks the corners: a cascode gate bias that holds the fold nodes near 1.1 V at every corner would let the top sources drop 0.35 V, and a weak-inversion mirror with a lower Vgs would let the mirror drop 0.3 V. Each roughly halves its group's noise power, at the cost of a bias branch and of lag at node c2. Raising Gm instead lowers every contribution, but every branch must carry 1.3 times its peak of Gm·0.1 V, so the currents scale with Gm and the noise power falls only as 1/Gm. The block already draws 206 µA of its 220 µA at ff_hot, which leaves room for about 7 % more Gm and 3 % less noise. A tracking cascode bias needs a branch of its own of about four units, 16 µA at ff_hot, which the supply row does not leave either unless the fold current shrinks, and the fold current is already at the 1.3 times of the design rule at ss_cold.
+The output devices (mirror and top sources with their resistors) stop further progress. Made noiseless together they would leave 24.5 nV/√Hz at ss_hot, the pair's and the degeneration's own, which would meet the row with little to spare. Their noise power is about 4kT·I/V for each, where V is the voltage across its degeneration. The mirror's V is capped near 0.1 V because its diode must sit near z, and the top sources' V is capped near 0.14 V because the cascode gates on VSS put the fold nodes highest at the cold corners, where the top sources keep under 100 mV of margin. Raising either V needs a bias that tracks the corners: a cascode gate bias that holds the fold nodes near 1.1 V at every corner would let the top sources drop 0.35 V, and a weak-inversion mirror with a lower Vgs would let the mirror drop 0.3 V. Each roughly halves its group's noise power, at the cost of a bias branch and of lag at node c2. Raising Gm instead lowers every contribution, but every branch must carry 1.3 times its peak of Gm·0.1 V, so the currents scale with Gm and the noise power falls only as 1/Gm. The block already draws 206 µA of its 220 µA at ff_hot, which leaves room for about 7 % more Gm and 3 % less noise. A tracking cascode bias needs a branch of its own of about four units, 16 µA at ff_hot, which the supply row does not leave either unless the fold current shrinks, and the fold current is only 3 % above the 1.3 times of the design rule at ss_cold.
 
 ## Hand check of the figures
 
-The share of one degeneration half is checked against a hand figure in `tests/test_measurements.tcl`. A noise voltage e = √(4kTR) in series with one half drives the loop current e/(Rd + 2/(gm + gmbs)) through both sources, and z takes twice it, so referred to the input it is e·(gm + gmbs)/gm with gm and gmbs of one side. At tt this gives 8.24 nV/√Hz, and .noise gives 8.28 nV/√Hz for XRDP1, 0.4 % apart.
+The share of one degeneration half is checked against a hand figure in `tests/test_measurements.tcl`. A noise voltage e = √(4kTR) in series with one half drives the loop current e/(Rd + 2/(gm + gmbs)) through both sources, and z takes twice it, so referred to the input it is e·(gm + gmbs)/gm with gm and gmbs of one side. At tt this gives 8.24 nV/√Hz, and .noise gives 8.28 nV/√Hz for XRDP1, 0.5 % apart.
 
 ## Where the study stands
 
-The best attempt, attempt 3, gives 27.3 nV/√Hz to 39.3 nV/√Hz after extraction against the 26 nV/√Hz of the binding row, and the row stays on `signoff/pending` with that figure. The three recorded attempts and the trials do not show the row out of reach at 1.8 V, because the two levers of the floor analysis (a tracking cascode bias with heavier top-source degeneration, and a weak-inversion mirror with heavier degeneration) were not tried. An estimate from the shares at ss_hot, halving the noise power of both output groups and removing the pair's flicker noise (51 % of its power at tt), gives about 29.5 nV/√Hz, so the row is likely to stay out of reach within the 220 µA supply row, but that is an estimate and not a recorded attempt.
+The best attempt, attempt 3, gives 27.4 nV/√Hz to 39.5 nV/√Hz after extraction against the 26 nV/√Hz of the binding row, and the row stays on `signoff/pending` with that figure. The three recorded attempts and the trials do not show the row out of reach at 1.8 V, because the two levers of the floor analysis (a tracking cascode bias with heavier top-source degeneration, and a weak-inversion mirror with heavier degeneration) were not tried. An estimate from the shares at ss_hot, halving the noise power of both output groups and removing the pair's flicker noise (51 % of its power at tt), gives about 29.5 nV/√Hz, so the row is likely to stay out of reach within the 220 µA supply row, but that is an estimate and not a recorded attempt.
