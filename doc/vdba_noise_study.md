@@ -6,7 +6,7 @@ The transconductor of the `vdba` block must meet 26 nV/√Hz at its input at 1 M
 
 ### Circuit
 
-The input pair is nfet_01v8, L = 1 µm, two devices a side in a cross-quad, with two res_high_po units (5.76 kΩ at tt) between the sources and one nfet sink (W = 24 µm, L = 2 µm) under each source. Each pair drain is fed by a pfet top source (W = 48 µm, L = 1 µm) with one resistor unit to VDD, and folds through a pfet cascode (W = 24 µm, L = 0.75 µm, gate on VSS) into z on side p and into a degenerated nfet mirror (W = 20 µm, L = 2 µm, one unit in each source) on side n. The cascode gates sit on VSS because the cascode's own Vsg holds the fold nodes between 1.1 V and 1.35 V over the corners, which leaves 26 mV or more of Vds margin on every top source and cascode. Every current is a multiple of the constant-gm reference's unit: 12 units in each sink and 24 in each top source, so 12 units fold. The current-mirror OTA was rejected before this attempt because its pfet diode loads put the pair drains at 0.68 V at ss −40 C, which pushes the pair into triode at the top of the swing, and its short-channel mirrors moved K by 35 % over the corners in a schematic run.
+The input pair is nfet_01v8, L = 1 µm, two devices a side in a cross-quad, with two res_high_po units (5.76 kΩ at tt) between the sources and one nfet sink (W = 24 µm, L = 2 µm) under each source. Each pair drain is fed by a pfet top source (W = 48 µm, L = 1 µm) with one resistor unit to VDD, and folds through a pfet cascode (W = 24 µm, L = 0.75 µm, gate on VSS) into z on side p and into a degenerated nfet mirror (W = 20 µm, L = 2 µm, one unit in each source) on side n. The cascode gates sit on VSS because the cascode's own Vsg holds the fold nodes high enough at every corner, which leaves 26 mV or more of Vds margin on every top source and cascode. Every current is a multiple of the constant-gm reference's unit: 12 units in each sink and 24 in each top source, so 12 units fold. The current-mirror OTA was rejected before this attempt. Its pfet diode loads must be short (L = 0.15 µm) for the pair to stay in saturation at the top of the swing, and with such loads and mirrors k moved from 1.32 (ss −40 C) to 1.78 (ff 125 C) in the probe `study/mirror_ota/mirror_ota.sp` (`bash study/mirror_ota/run.sh`, the kit's combined models).
 
 The sizes of attempt 1 are kept in `study/attempt1/` and in the history of `xschem/vdba.params`.
 
