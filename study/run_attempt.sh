@@ -6,14 +6,18 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 source_dir=$root/study/attempt$attempt
 work=$root/build/study/attempt$attempt
 [ -d "$source_dir" ] || { echo "no study/attempt$attempt"; exit 2; }
+if [ -f "$source_dir/README" ]; then cat "$source_dir/README"; fi
 
 # copy the project and put the attempt's files in place
 echo "== attempt $attempt: copy into $work"
 rm -rf "$work"
 mkdir -p "$work"
 (cd "$root" && git ls-files | grep -v '^layout/' | tar cf - -T -) | tar xf - -C "$work"
-cp "$source_dir/vdba.params" "$source_dir/vdba_gm.cell.tcl" "$work/xschem/"
-cp "$source_dir/check.sp" "$work/benches/check.sp"
+# an attempt without its own files is the project's design as it stands
+for file in vdba.params vdba_gm.cell.tcl; do
+  if [ -f "$source_dir/$file" ]; then cp "$source_dir/$file" "$work/xschem/"; fi
+done
+if [ -f "$source_dir/check.sp" ]; then cp "$source_dir/check.sp" "$work/benches/check.sp"; fi
 cd "$work"
 make netlist > netlist.txt 2>&1 || { cat netlist.txt; exit 1; }
 
