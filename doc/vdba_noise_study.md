@@ -80,7 +80,7 @@ Attempt 1 meets k, THD, supply and phase on the schematic and misses the noise r
 
 ## How the attempts are run
 
-Each attempt is a folder `study/attemptN/` with its `vdba.params`, its `vdba_gm.cell.tcl` and its check deck, except attempt 3, which is the design of the project itself. You run one with
+Each attempt is a folder `study/attemptN/` with its `vdba.params`, its `vdba_gm.cell.tcl` and its check deck, where an attempt without a file of its own uses the project's file, as its README says. Attempt 3 is the design of the project itself. You run one with
 
     bash study/run_attempt.sh N
 
