@@ -36,10 +36,8 @@ foreach device xm1a xm1b xm2a xm2b
   echo "gmbs_{$device}_us = $&gmbs_us"
   echo "id_{$device}_ua = $&id_ua"
 end
-let startup_leg_na = abs(@m.xdut.xref.xms2$pfet$id)*1e9
-let startup_inject_na = abs(@m.xdut.xref.xms1$nfet$id)*1e9
-echo "startup_leg_na = $&startup_leg_na"
-echo "startup_inject_na = $&startup_inject_na"
+let startup_na = abs(@m.xdut.xref.xms1$nfet$id)*1e9
+echo "startup_na = $&startup_na"
 set core = "$&v(p)"
 let bottom = v(p) - 0.2
 let top = v(p) + 0.2

@@ -26,8 +26,7 @@ set lower_left [list \
 set lower_right [list \
     [device XMN3 nfet $bias_diode_width $bias_diode_length 1 {BN BN VSS VSS} up] \
     [device XMB1 nfet $top_bias_sink_width $sink_length 1 {pt BN VSS VSS} up] \
-    [device XMS3 nfet $start_sense_width $start_sense_length 1 {sx nr VSS VSS} up] \
-    [device XMS1 nfet $start_inject_width $start_inject_length 1 {BP sx VSS VSS} up] \
+    [device XMS1 nfet $start_diode_width $start_diode_length 1 {BP BP nr VSS} up] \
     [device XMR1 nfet $ref_unit_width $ref_unit_length 1 {nr nr VSS VSS} up] \
     [device XMR2 nfet $ref_ratio_width $ref_unit_length 1 {BP nr sr VSS} up] \
 ]
@@ -44,7 +43,6 @@ set upper_right [list \
     [device XMP3 pfet $ref_pfet_width $ref_pfet_length 1 {BN BP VDD VDD} down] \
     [device XMP1 pfet $ref_pfet_width $ref_pfet_length 1 {BP BP VDD VDD} down] \
     [device XMP2 pfet $ref_pfet_width $ref_pfet_length 1 {nr BP VDD VDD} down] \
-    [device XMS2 pfet $start_pull_width $start_pull_length 1 {sx nr VDD VDD} down] \
 ]
 
 # List the units of a resistor chain as {name first_net second_net first_side}

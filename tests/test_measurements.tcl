@@ -21,20 +21,6 @@ proc check {name script} {
     }
 }
 
-# a case on the pending list as illquad:miss:KEY, which is counted apart and fails nothing
-#
-# It is still run, so that it shows when it starts to pass and its row can go.
-set misses 0
-proc listed_miss {key name script} {
-    if {[catch {uplevel #0 $script} result] == 1} {
-        incr ::misses
-        puts "MISS illquad:miss:$key, $name: $result"
-    } else {
-        incr ::passed
-        puts "ok   $name$result (illquad:miss:$key can leave the pending list)"
-    }
-}
-
 # a case that must raise an error whose message matches pattern
 proc refused {name pattern script} {
     if {[catch {uplevel #0 $script} problem] != 1} {
@@ -412,20 +398,13 @@ check "pair sources stay 0.2 V above ground at the swing's bottom at ss_cold" {
     return ": least $name = [format %.3f $value]"
 }
 
-# start-up: the injector is off and the sense leg draws no current once started
+# start-up: the diode carries no current once the reference has started
 foreach corner $corner_names {
-    check "start-up injector carries under 1 nA at $corner" [list apply {{corner} {
-        set value [figure [dict get $::checks $corner] startup_inject_na]
+    check "start-up diode carries under 1 nA at $corner" [list apply {{corner} {
+        set value [figure [dict get $::checks $corner] startup_na]
         if {$value >= 1.0} {error "MS1 carries [format %.3g $value] nA"}
         return ": [format %.3g $value] nA"
     }} $corner]
-}
-listed_miss startup_leg "start-up sense leg draws under 1 nA at every corner" {
-    set values {}
-    foreach corner $::corner_names {lappend values $corner [figure [dict get $::checks $corner] startup_leg_na]}
-    lassign [compare::greatest $values] corner value
-    if {$value >= 1.0} {error "MS2 and MS3 draw [format %.4g $value] nA at $corner"}
-    return ": greatest [format %.3g $value] nA at $corner"
 }
 
 # K against the degenerated pair
@@ -534,6 +513,5 @@ refused "shares without the degeneration" {no figure share_xgm_xrdp1} {
     degeneration_sim [dict remove $::shares share_xgm_xrdp1]
 }
 
-if {$misses} {puts "$misses listed misses, on signoff/pending as illquad:miss:*"}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -26,10 +26,8 @@ for {set i 0} {$i < $ref_resistor_units} {incr i} {
 device MP3 sky130_fd_pr/pfet_01v8 {D BN G BP S VDD B VDD} [list L $ref_pfet_length W $ref_pfet_width nf 1]
 device MN3 sky130_fd_pr/nfet_01v8 {D BN G BN S VSS B VSS} [list L $bias_diode_length W $bias_diode_width nf 1]
 
-# start-up, off once nr has risen
-device MS1 sky130_fd_pr/nfet_01v8 {D BP G sx S VSS B VSS} [list L $start_inject_length W $start_inject_width nf 1]
-device MS2 sky130_fd_pr/pfet_01v8 {D sx G nr S VDD B VDD} [list L $start_pull_length W $start_pull_width nf 1]
-device MS3 sky130_fd_pr/nfet_01v8 {D sx G nr S VSS B VSS} [list L $start_sense_length W $start_sense_width nf 1]
+# start-up: a diode from BP to nr conducts only while the reference is off
+device MS1 sky130_fd_pr/nfet_01v8 {D BP G BP S nr B VSS} [list L $start_diode_length W $start_diode_width nf 1]
 
 # bias line decoupling
 device CN sky130_fd_pr/nfet_01v8 {D VSS G BN S VSS B VSS} [list L $decap_length W $decap_width nf 1]
