@@ -121,8 +121,8 @@ Second review
    * - 1
      - The beta multiplier has a state with no current, and every bench starts from a DC solution that can land on the live state. With the start-up injector's gate tied to VSS, the gm bench still meets k and supply at ss_cold while the reference stays off at power-up.
      - serious
-     - A power-up bench ramps VDD from 0 V with every node at 0 V and holds the settled supply current (60 uA to 220 uA) and the nfet bias line (0.5 V to 1.0 V) at every corner, on the extracted netlist.
-     - Rows ``startup_supply`` and ``startup_bias`` of ``signoff/vdba.toml``. The V/R generator of the level shift is not built yet, and its own start-up case is on the pending list.
+     - A power-up bench ramps VDD from 0 V with every node at 0 V and holds the settled supply current (60 uA to 220 uA) and the nfet bias line (0.5 V to 1.0 V) at every corner, on the extracted netlist. The start-up is a diode from BP to the unit's gate, which conducts only in the zero state, so the zero state is no DC solution either.
+     - Rows ``startup_supply`` and ``startup_bias`` of ``signoff/vdba.toml``, and its fault ``startup_disabled``, which ties the diode's gate to VSS and fails at all seven corners. The V/R generator of the level shift is not built yet, and its own start-up case is on the pending list.
    * - 2
      - With a one-pole lag at fp, the low-pass phase crosses -90 degrees at f0/sqrt(1 + 3 f0/fp), not at the pole frequency. At fp = 50 MHz that is 0.956 against the limit of 0.95.
      - serious

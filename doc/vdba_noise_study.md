@@ -52,11 +52,11 @@ THD of the z current at 100 kHz with 0.4 Vpp at VP, harmonics 2 to 9, supply cur
 | Corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | THD (dB) | −45.8 | −41.8 | −50.8 | −42.5 | −51.3 | −41.5 | −50.6 |
-| Supply (µA) | 151.3 | 129.1 | 180.8 | 118.4 | 164.3 | 145.9 | 206.1 |
+| Supply (µA) | 151.1 | 129.0 | 180.3 | 118.3 | 163.9 | 145.8 | 205.6 |
 
 | k | 1.572 | 1.601 | 1.551 | 1.634 | 1.583 | 1.564 | 1.513 |
 
-The supply current at ff 125 C is 206.1 µA against the 220 µA of the binding row. In 40 mismatch samples at tt, k lies between 1.513 and 1.629.
+The supply current at ff 125 C is 205.6 µA against the 220 µA of the binding row. In 40 mismatch samples at tt, k lies between 1.513 and 1.629.
 
 Least current of each branch over the swing, as a fraction of its bias, and least Vds − Vdsat, from the check deck (`signoff sim signoff/vdba_check.toml check --schematic`). A branch must keep 0.231 of its bias to carry 1.3 times its peak signal current.
 
@@ -92,15 +92,15 @@ Rd is split into two units, one from each source to a tail node t, and one sink 
 
 | Corner | k | 1 MHz (nV/√Hz) | 10 MHz (nV/√Hz) | 1 kHz to 10 MHz (µVrms) | THD (dB) | Supply (µA) | Phase (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.556 | 35.2 | 30.5 | 106.7 | -44.0 | 151.3 | -0.74 |
+| tt | 1.556 | 35.2 | 30.5 | 106.7 | -44.0 | 151.1 | -0.74 |
 | tt_cold | 1.586 | 31.2 | 26.0 | 93.5 | -41.2 | 129.0 | -0.73 |
-| tt_hot | 1.530 | 40.7 | 36.8 | 125.0 | -45.0 | 180.8 | -0.76 |
-| ss_cold | 1.618 | 31.9 | 27.2 | 96.5 | -41.6 | 118.4 | -0.79 |
-| ss_hot | 1.561 | 41.9 | 38.6 | 129.6 | -44.6 | 164.3 | -0.82 |
-| ff_cold | 1.550 | 30.3 | 24.6 | 90.1 | -40.9 | 145.9 | -0.66 |
-| ff_hot | 1.493 | 39.3 | 34.7 | 119.7 | -45.0 | 206.1 | -0.69 |
+| tt_hot | 1.530 | 40.7 | 36.8 | 125.0 | -45.0 | 180.3 | -0.76 |
+| ss_cold | 1.618 | 31.9 | 27.2 | 96.5 | -41.6 | 118.3 | -0.79 |
+| ss_hot | 1.561 | 41.9 | 38.6 | 129.6 | -44.6 | 163.9 | -0.82 |
+| ff_cold | 1.550 | 30.3 | 24.6 | 90.1 | -40.9 | 145.8 | -0.66 |
+| ff_hot | 1.493 | 39.3 | 34.7 | 119.7 | -45.0 | 205.5 | -0.69 |
 
-k in 40 mismatch samples at tt: 1.492 to 1.601, sigma 0.026.
+k in 40 mismatch samples at tt: 1.507 to 1.617, sigma 0.025.
 
 | Group | tt 27 C (%) | tt 125 C (%) |
 |---|---|---|
@@ -134,15 +134,15 @@ The pair devices go from W = 7.75 µm, L = 1 µm to W = 12.4 µm, L = 1.5 µm, 2
 
 | Corner | k | 1 MHz (nV/√Hz) | 10 MHz (nV/√Hz) | 1 kHz to 10 MHz (µVrms) | THD (dB) | Supply (µA) | Phase (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.595 | 32.3 | 29.0 | 98.9 | -44.3 | 152.7 | -0.72 |
-| tt_cold | 1.618 | 28.4 | 24.7 | 86.1 | -41.6 | 130.5 | -0.71 |
-| tt_hot | 1.569 | 38.1 | 35.1 | 117.6 | -45.9 | 182.3 | -0.74 |
+| tt | 1.595 | 32.3 | 29.0 | 98.9 | -44.3 | 152.4 | -0.72 |
+| tt_cold | 1.618 | 28.4 | 24.7 | 86.1 | -41.6 | 130.4 | -0.71 |
+| tt_hot | 1.569 | 38.1 | 35.1 | 117.6 | -45.9 | 181.8 | -0.74 |
 | ss_cold | 1.651 | 29.2 | 25.8 | 88.9 | -42.0 | 119.6 | -0.77 |
-| ss_hot | 1.600 | 39.3 | 36.7 | 121.9 | -45.6 | 165.6 | -0.80 |
-| ff_cold | 1.581 | 27.5 | 23.5 | 82.8 | -41.3 | 147.7 | -0.64 |
-| ff_hot | 1.532 | 36.6 | 33.3 | 112.5 | -46.0 | 208.2 | -0.67 |
+| ss_hot | 1.600 | 39.3 | 36.7 | 121.9 | -45.6 | 165.1 | -0.80 |
+| ff_cold | 1.581 | 27.5 | 23.5 | 82.8 | -41.3 | 147.6 | -0.64 |
+| ff_hot | 1.532 | 36.6 | 33.3 | 112.5 | -46.0 | 207.6 | -0.67 |
 
-k in 40 mismatch samples at tt: 1.529 to 1.643, sigma 0.027.
+k in 40 mismatch samples at tt: 1.544 to 1.660, sigma 0.026.
 
 | Group | tt 27 C (%) | tt 125 C (%) |
 |---|---|---|
@@ -176,15 +176,15 @@ With the bodies tied to their sources the pair has no body effect, so gmbs no lo
 
 | Corner | k | 1 MHz (nV/√Hz) | 10 MHz (nV/√Hz) | 1 kHz to 10 MHz (µVrms) | THD (dB) | Supply (µA) | Phase (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.589 | 34.5 | 29.5 | 104.0 | -45.1 | 152.7 | -0.69 |
-| tt_cold | 1.627 | 30.4 | 25.0 | 90.6 | -41.6 | 130.5 | -0.68 |
-| tt_hot | 1.551 | 40.3 | 35.9 | 123.0 | -47.7 | 182.3 | -0.71 |
+| tt | 1.589 | 34.5 | 29.5 | 104.0 | -45.1 | 152.4 | -0.69 |
+| tt_cold | 1.627 | 30.4 | 25.0 | 90.6 | -41.6 | 130.4 | -0.68 |
+| tt_hot | 1.551 | 40.3 | 35.9 | 123.0 | -47.7 | 181.8 | -0.71 |
 | ss_cold | 1.673 | 30.9 | 25.9 | 92.7 | -42.1 | 119.6 | -0.74 |
-| ss_hot | 1.595 | 41.2 | 37.1 | 126.4 | -47.6 | 165.6 | -0.78 |
-| ff_cold | 1.574 | 29.7 | 23.9 | 88.1 | -41.5 | 147.7 | -0.62 |
-| ff_hot | 1.498 | 39.2 | 34.3 | 119.0 | -47.9 | 208.2 | -0.64 |
+| ss_hot | 1.595 | 41.2 | 37.1 | 126.4 | -47.6 | 165.1 | -0.78 |
+| ff_cold | 1.574 | 29.7 | 23.9 | 88.1 | -41.5 | 147.6 | -0.62 |
+| ff_hot | 1.498 | 39.2 | 34.3 | 119.0 | -47.9 | 207.6 | -0.64 |
 
-k in 40 mismatch samples at tt: 1.519 to 1.637, sigma 0.028.
+k in 40 mismatch samples at tt: 1.532 to 1.655, sigma 0.026.
 
 | Group | tt 27 C (%) | tt 125 C (%) |
 |---|---|---|
@@ -235,7 +235,7 @@ The noise contributions of ngspice's .noise are uncorrelated, so the noise that 
 | Top sources and their resistors | 23.0 | 28.6 | 33.5 | 34.5 |
 | Cascodes | 0.0 | 32.3 | 38.1 | 39.3 |
 
-The output devices (mirror and top sources with their resistors) stop further progress. Made noiseless together they would leave 24.5 nV/√Hz at ss_hot, the pair's and the degeneration's own, which would meet the row with little to spare. Their noise power is about 4kT·I/V for each, where V is the voltage across its degeneration. The mirror's V is capped near 0.1 V because its diode must sit near z, and the top sources' V is capped near 0.14 V because the cascode gates on VSS put the fold nodes highest at the cold corners, where the top sources keep under 100 mV of margin. Raising either V needs a bias that tracks the corners: a cascode gate bias that holds the fold nodes near 1.1 V at every corner would let the top sources drop 0.35 V, and a weak-inversion mirror with a lower Vgs would let the mirror drop 0.3 V. Each roughly halves its group's noise power, at the cost of a bias branch and of lag at node c2. Raising Gm instead lowers every contribution, but every branch must carry 1.3 times its peak of Gm·0.1 V, so the currents scale with Gm and the noise power falls only as 1/Gm. The block already draws 206 µA of its 220 µA at ff_hot, which leaves room for about 7 % more Gm and 3 % less noise. A tracking cascode bias needs a branch of its own of about four units, 16 µA at ff_hot, which the supply row does not leave either unless the fold current shrinks, and the fold current is only 3 % above the 1.3 times of the design rule at ss_cold.
+The output devices (mirror and top sources with their resistors) stop further progress. Made noiseless together they would leave 24.5 nV/√Hz at ss_hot, the pair's and the degeneration's own, which would meet the row with little to spare. Their noise power is about 4kT·I/V for each, where V is the voltage across its degeneration. The mirror's V is capped near 0.1 V because its diode must sit near z, and the top sources' V is capped near 0.14 V because the cascode gates on VSS put the fold nodes highest at the cold corners, where the top sources keep under 100 mV of margin. Raising either V needs a bias that tracks the corners: a cascode gate bias that holds the fold nodes near 1.1 V at every corner would let the top sources drop 0.35 V, and a weak-inversion mirror with a lower Vgs would let the mirror drop 0.3 V. Each roughly halves its group's noise power, at the cost of a bias branch and of lag at node c2. Raising Gm instead lowers every contribution, but every branch must carry 1.3 times its peak of Gm·0.1 V, so the currents scale with Gm and the noise power falls only as 1/Gm. The block already draws 208 µA of its 220 µA at ff_hot, which leaves room for about 6 % more Gm and 3 % less noise. A tracking cascode bias needs a branch of its own of about four units, 16 µA at ff_hot, which the supply row does not leave either unless the fold current shrinks, and the fold current is only 3 % above the 1.3 times of the design rule at ss_cold.
 
 ## Hand check of the figures
 

@@ -11,11 +11,11 @@ From bottom to top:
 
 | part | contents |
 | --- | --- |
-| nfet row | XMK XMM1 XMM2, corridor, XMN3 XMB1 XMS3 XMS1 XMR1 XMR2 |
+| nfet row | XMK XMM1 XMM2, corridor, XMN3 XMB1 XMS1 XMR1 XMR2 |
 | lower channel | met1 tracks, reached by met2 risers from the row below and the band above |
 | band | XCN XCP and the pair cell `vdba_pair`, corridor, the resistor array |
 | upper channel | as the lower one, for the band and the pfet row |
-| pfet row | XMT1 XMC1 XMC2 XMT2, corridor, XMPT XMP3 XMP1 XMP2 XMS2 |
+| pfet row | XMT1 XMC1 XMC2 XMT2, corridor, XMPT XMP3 XMP1 XMP2 |
 
 - Each row device has the generator's guard ring: p taps to VSS around nfets, n taps in the
   device's nwell to VDD around pfets. Neighbouring pfets share one nwell.
@@ -103,12 +103,12 @@ All seven are labelled in the top cell, with `port make`, on a met2 corridor lin
 
 ## Results
 
-From `signoff run signoff/vdba.toml` at commit 39668bb, whose drc item runs Magic's full rules and the kit's KLayout deck, and from `make check-guard`:
+From `signoff run signoff/vdba.toml` at commit f923a4c, whose drc item runs Magic's full rules and the kit's KLayout deck, and from `make check-guard`:
 
 | item | value |
 | --- | --- |
-| bbox | (0, -10.10) to (88.86, 44.91) um, 88.9 x 55.0 um |
-| area (signoff) | 4880 um2 |
+| bbox | (0, -10.10) to (88.44, 43.99) um, 88.4 x 54.1 um |
+| area (signoff) | 4776 um2 |
 | DRC | no violation |
-| LVS | 54 devices and 7 ports match, no property errors |
+| LVS | 52 devices and 7 ports match, no property errors |
 | guard ring | PASS, 8 pair gates inside a closed VSS ring |
