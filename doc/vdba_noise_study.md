@@ -12,13 +12,13 @@ The sizes of attempt 1 are kept in `study/attempt1/` and in the history of `xsch
 
 | Figure | Value | Run |
 |---|---|---|
-| x = (gm + gmbs)·Rd/2 | 1.56 (ff_hot) to 1.88 (ss_cold) | check deck, `signoff sim signoff/vdba_check.toml check --schematic` |
-| Gm at tt | 181.9 µS | `signoff sim signoff/vdba.toml gm --schematic` |
-| Pair gm/ID at tt | 13.0 | check deck |
+| x = (gm + gmbs)·Rd/2 | 1.56 (ff_hot) to 1.88 (ss_cold) | check deck of `bash study/run_attempt.sh 1` |
+| Gm at tt | 181.9 µS | gm bench of `bash study/run_attempt.sh 1` |
+| Pair gm/ID at tt | 13.0 | check deck of `bash study/run_attempt.sh 1` |
 
 ### Noise
 
-Input-referred noise on the schematic, `signoff sim signoff/vdba.toml gm --schematic`:
+Input-referred noise on the schematic, from `bash study/run_attempt.sh 1` (see below), which runs `signoff sim signoff/vdba.toml gm --schematic` on the attempt's files:
 
 | Corner | 1 MHz (nV/√Hz) | 10 MHz (nV/√Hz) | 1 kHz to 10 MHz (µVrms) |
 |---|---|---|---|
@@ -30,7 +30,7 @@ Input-referred noise on the schematic, `signoff sim signoff/vdba.toml gm --schem
 | ff_cold | 37.0 | 29.4 | 109.3 |
 | ff_hot | 46.8 | 40.9 | 142.1 |
 
-Share of the output noise power at 1 MHz, `signoff sim signoff/vdba_check.toml shares --schematic --corner tt` and `--corner tt_hot`:
+Share of the output noise power at 1 MHz, from the shares bench of the same script at tt and tt_hot:
 
 | Group | Devices | tt 27 C (%) | tt 125 C (%) |
 |---|---|---|---|
@@ -56,9 +56,9 @@ THD of the z current at 100 kHz with 0.4 Vpp at VP, harmonics 2 to 9, supply cur
 
 | k | 1.572 | 1.601 | 1.551 | 1.634 | 1.583 | 1.564 | 1.513 |
 
-The supply current at ff 125 C is 205.6 µA against the 220 µA of the binding row. In 40 mismatch samples at tt, k lies between 1.513 and 1.629.
+The supply current at ff 125 C is 205.6 µA against the 220 µA of the binding row. In 40 mismatch samples at tt, k lies between 1.521 and 1.632.
 
-Least current of each branch over the swing, as a fraction of its bias, and least Vds − Vdsat, from the check deck (`signoff sim signoff/vdba_check.toml check --schematic`). A branch must keep 0.231 of its bias to carry 1.3 times its peak signal current.
+Least current of each branch over the swing, as a fraction of its bias, and least Vds − Vdsat, from the check deck of the same script. A branch must keep 0.231 of its bias to carry 1.3 times its peak signal current.
 
 | Device | Branch | ss_cold ratio | ss_cold margin (mV) | ff_hot ratio | ff_hot margin (mV) |
 |---|---|---|---|---|---|
@@ -84,7 +84,7 @@ Each attempt is a folder `study/attemptN/` with its `vdba.params`, its `vdba_gm.
 
     bash study/run_attempt.sh N
 
-which copies the project into `build/study/attemptN/`, puts the attempt's files in place, exports the netlists and runs the gm bench at every corner and in 40 samples, the check deck at every corner and the noise shares at tt, tt_hot and ss_hot, all on the schematic. The figures of attempts 2 to 4 below come from that script. Groups that carry less than 0.05 % are left out of the share tables.
+which copies the project into `build/study/attemptN/`, puts the attempt's files in place, exports the netlists and runs the gm bench at every corner and in 40 samples, the check deck at every corner and the noise shares at tt, tt_hot and ss_hot, all on the schematic. The figures of every attempt come from that script, run at the commit that last changed this page; the start-up of every attempt is the project's diode start-up. Groups that carry less than 0.05 % are left out of the share tables.
 
 ## Attempt 2: one common tail in place of the two sinks
 
