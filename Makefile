@@ -44,8 +44,10 @@ long: netlist layout
 	signoff sim signoff/vdba.toml gm --samples 300
 
 # crossings of the specification's ranges, outside CI
+#
+# Both benches run and print even where one misses. The target fails when a
+# bench could not run, or when a row that is met in CI misses at a crossing.
 CROSSINGS = ss_cold_1v71,ff_hot_1v71,ss_cold_low_passives,ff_hot_high_passives
 .PHONY: crossings
 crossings: netlist layout
-	signoff sim signoff/vdba_crossings.toml gm --corner $(CROSSINGS) --samples 0
-	signoff sim signoff/vdba_crossings.toml startup --corner $(CROSSINGS) --samples 0
+	tclsh benches/crossings.tcl signoff/vdba_crossings.toml vdba $(CROSSINGS) gm startup

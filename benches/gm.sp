@@ -5,20 +5,21 @@ vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 .param vcore={vdd/2+0.3}
 
-* inputs, VP carrying the AC and THD stimulus
+* drive VP with the AC and THD stimulus
 vp p 0 dc {vcore} ac 1 sin({vcore} 0.2 100k)
 vn n 0 {vcore}
 
-* device under test, z held at VCM
+* hold z at VCM
 xdut p n z bn bp vdd 0 vdba
 vz z cm 0
 hz zout 0 vz 1
 
-* design R5 at this corner, 0.1 V across it
+* measure this corner's R5 with 0.1 V across it
 vr5 r5p cm 0.1
 xr5 r5p cm 0 vdba_r5
 
 .control
+* keep one thread a run, since signoff runs the corners side by side
 set num_threads=1
 
 * operating point
@@ -29,7 +30,7 @@ set r5 = $&r5_ohm
 echo "idd_ua = $&idd_ua"
 echo "r5_ohm = $&r5_ohm"
 
-* transconductance at 1 kHz, phase at f0
+* read Gm at 1 kHz and its phase at f0
 ac lin 1 1e3 1e3
 let gm_us = real(-i(vz))*1e6
 let k = gm_us*1e-6*$r5
@@ -39,7 +40,7 @@ ac lin 1 1.59e6 1.59e6
 let phase_deg = 180/pi*cph(-i(vz))
 echo "phase_deg = $&phase_deg"
 
-* input-referred noise at 1 MHz, at 10 MHz and from 1 kHz to 10 MHz
+* refer the noise to VP at 1 MHz, at 10 MHz and from 1 kHz to 10 MHz
 noise v(zout) vp lin 1 1e6 1e6
 let noise_nv = inoise_spectrum*1e9
 echo "noise_nv = $&noise_nv"
@@ -50,7 +51,7 @@ noise v(zout) vp dec 20 1e3 10e6
 let noise_total_uv = inoise_total*1e6
 echo "noise_total_uv = $&noise_total_uv"
 
-* twelve periods at 100 kHz, the last ten kept for the harmonics
+* run twelve periods at 100 kHz and keep the last ten
 tran 50n 120u 20u
 linearize i(vz)
 wrdata gm_thd.txt -i(vz)

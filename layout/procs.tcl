@@ -86,7 +86,7 @@ proc make_gencell {generator args} {
         set def ${base}_[magic::get_gencell_hash $full]
         if {![dict exists $gencell_parameters $def]} break
         if {[dict get $gencell_parameters $def] eq $full} {return $def}
-        puts "vdba: $def is taken by other parameters, retrying"
+        puts "vdba: Magic's hash names two parameter sets $def, so the second is drawn under a salted name"
         incr salt
         set parameters [concat $args [list salt $salt]]
     }

@@ -213,7 +213,10 @@ while 1 {
     lappend corridor_nets {*}$missing
 }
 puts "vdba: corridor lines for $corridor_nets"
-puts "vdba: $lower_count tracks below the band (split $lower_split), $upper_count above (split $upper_split)"
+proc split_note {nets} {
+    return [expr {[llength $nets] ? "split [join $nets {, }]" : "no net split"}]
+}
+puts "vdba: $lower_count tracks below the band ([split_note $lower_split]), $upper_count above ([split_note $upper_split])"
 
 # Stack rows and channels from y = 0 up
 proc extreme {placed index function} {

@@ -35,14 +35,14 @@ proc refused {name pattern script} {
     }
 }
 
-proc slurp {path} {
+proc read_text {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
     return $text
 }
 
-proc spit {path text} {
+proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -55,7 +55,7 @@ proc read_figures {path} {
         error "no log $path"
     }
     set figures {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [read_text $path] \n] {
         if {[regexp {^\s*((Error|ERROR|Fatal|FATAL)\y|error:)|simulation\(s\) aborted|Timestep too small|no such command|^Undefined parameter|Unable to open input file} $line]} {
             error "$path: $line"
         }
@@ -89,7 +89,7 @@ proc least_of {figures names bound} {
 proc corners {} {
     set names {}
     set in_corner 0
-    foreach line [split [slurp signoff/vdba.limits.toml] \n] {
+    foreach line [split [read_text signoff/vdba.limits.toml] \n] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             set in_corner [expr {$line eq {[[corner]]}}]
@@ -130,7 +130,7 @@ proc signoff_bench {config bench corners} {
 # pair's gm comes out 5% high, so the bench copies would not match signoff.
 proc ngspice_tt {folder deck} {
     file mkdir $folder
-    spit [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set ::env(SPICE_USERINIT_DIR) $folder
     set log [file join $folder run.log]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > run.log 2>&1"} problem]
@@ -186,7 +186,7 @@ proc write_record {path periods harmonics} {
         }
         lappend lines [format " %.10e  %.10e " $t $v]
     }
-    spit $path "[join $lines \n]\n"
+    write_text $path "[join $lines \n]\n"
 }
 
 # Comparisons
@@ -236,9 +236,9 @@ refused "greatest, garbled value" {not a number} {compare::greatest {a 1 b 2..5}
 puts "-- figure reader and bound of the design review"
 set logs [file join $work logs]
 file mkdir $logs
-spit [file join $logs good.log] "Note: no compatibility mode\nid_ratio_xmc1 = 0.25\nrd_ohm = 8.64E+03\n"
-spit [file join $logs garbled.log] "id_ratio_xmc1 = 0.25\nrd_ohm = 8.6e3x\n"
-spit [file join $logs error.log] "id_ratio_xmc1 = 0.25\nError: no such vector rd_ohm\n"
+write_text [file join $logs good.log] "Note: no compatibility mode\nid_ratio_xmc1 = 0.25\nrd_ohm = 8.64E+03\n"
+write_text [file join $logs garbled.log] "id_ratio_xmc1 = 0.25\nrd_ohm = 8.6e3x\n"
+write_text [file join $logs error.log] "id_ratio_xmc1 = 0.25\nError: no such vector rd_ohm\n"
 check "figures read from a clean log" {
     set figures [read_figures [file join $::logs good.log]]
     if {[figure $figures rd_ohm] != 8640.0 || [dict size $figures] != 2} {error "read $figures"}
@@ -336,9 +336,9 @@ check "second harmonic the larger, [format %.2f $expected_pair] dB" {
 # records that must be refused
 write_record [file join $thd_folder short.txt] 0.6 {1 1.0 3 0.01}
 write_record [file join $thd_folder garbled.txt] 10 {1 1.0 3 0.01}
-set lines [split [slurp [file join $thd_folder garbled.txt]] \n]
+set lines [split [read_text [file join $thd_folder garbled.txt]] \n]
 lset lines 700 " 5.5000000000e-05  0.12x34 "
-spit [file join $thd_folder garbled.txt] [join $lines \n]
+write_text [file join $thd_folder garbled.txt] [join $lines \n]
 refused "record shorter than a period" {no whole period} {thd_of [file join $thd_folder short.txt]}
 refused "missing record" {no waveform file} {thd_of [file join $thd_folder absent.txt]}
 refused "garbled line" {line 701 .* is not 'time value'} {thd_of [file join $thd_folder garbled.txt]}
@@ -435,13 +435,13 @@ puts "-- gm bench copies with ngspice at tt, without and with 10 kOhm in series 
 set resistance 10e3
 set kelvin [expr {27 + 273.15}]
 set expected_rise [expr {sqrt(4*1.380649e-23*$kelvin*$resistance)*1e9}]
-set deck_body [join [lrange [split [slurp benches/gm.sp] \n] 1 end] \n]
+set deck_body [join [lrange [split [read_text benches/gm.sp] \n] 1 end] \n]
 set noise_plain {}
 set noise_resistor {}
 check "bench copy without the resistor" {
     set folder [file join $::work noise_plain]
     file mkdir $folder
-    spit [file join $folder bench.sp] "* gm bench copy\n[tt_header]\n$::deck_body\n"
+    write_text [file join $folder bench.sp] "* gm bench copy\n[tt_header]\n$::deck_body\n"
     set ::noise_plain [figure [ngspice_tt $folder [file join $folder bench.sp]] noise_nv]
     return ": noise_nv = $::noise_plain"
 }
@@ -451,7 +451,7 @@ check "bench copy with 10 kOhm in series with VP" {
     if {[regsub -line {^vp p 0 } $::deck_body "rsource source p $::resistance\nvp source 0 " body] != 1} {
         error "no 'vp p 0' line in benches/gm.sp"
     }
-    spit [file join $folder bench.sp] "* gm bench copy, source resistor\n[tt_header]\n$body\n"
+    write_text [file join $folder bench.sp] "* gm bench copy, source resistor\n[tt_header]\n$body\n"
     set ::noise_resistor [figure [ngspice_tt $folder [file join $folder bench.sp]] noise_nv]
     return ": noise_nv = $::noise_resistor"
 }

@@ -53,13 +53,13 @@ Figures after extraction, from `signoff run signoff/vdba.toml` on the layout bui
 
 In 40 mismatch samples at tt, k lies between 1.543 and 1.638, with a mean of 1.595 and a sigma of 0.023.
 
-Every row is met but the noise row, which misses by a factor of 1.05 to 1.52 and stands on `signoff/pending`. The stretch rows (THD within −46 dB, noise within 20 nV/√Hz, supply within 150 µA) are missed, THD at every corner and supply at the hot corners. The noise study is in `doc/vdba_noise_study.md`.
+Every row is met but the noise row, which misses by a factor of 1.06 to 1.52 and stands on `signoff/pending`. Of the stretch rows, THD within −46 dB is met at ff_hot only (−46.02 dB), noise within 20 nV/√Hz is missed at every corner, and supply within 150 µA is missed at four corners (tt, tt_hot, ss_hot and ff_hot). The noise study is in `doc/vdba_noise_study.md`.
 
 The layout is 88.4 µm × 54.1 µm (4,776 µm² by signoff's figure). It is clean in DRC (Magic's full rules and the kit's KLayout deck) and matches its schematic in LVS. The input pair is a cross-quad with a dummy at both ends of each row inside a closed p+ guard ring on VSS, which `make check-guard` checks. `layout/README.md` gives the floorplan.
 
 ## Crossings
 
-The crossings of the specification's ranges are run outside CI with `make crossings`, which runs the gm and power-up benches on the extracted layout at four more corners of `signoff/vdba_crossings.toml`. At commit f923a4c:
+The crossings of the specification's ranges are run outside CI with `make crossings`. It runs the gm and the power-up bench on the extracted layout at the four corners of `signoff/vdba_crossings.toml`, which holds the same rows as the sign-off, and prints both even where one misses. The target fails when a bench could not run, or when a row misses that is met in CI. The rows that are open on `signoff/pending` (today the noise row and the three stretch rows) are expected to miss at the crossings too, for the reasons given there, and do not fail it. From `make crossings` at commit f923a4c with the layout of `make layout`:
 
 | Figure | ss −40 C, 1.71 V | ff 125 C, 1.71 V | ss −40 C, low passives | ff 125 C, high passives |
 |---|---|---|---|---|
@@ -68,8 +68,10 @@ The crossings of the specification's ranges are run outside CI with `make crossi
 | Noise at 1 MHz (nV/√Hz) | 29.3 | 36.7 | 27.2 | 40.0 |
 | Supply (µA) | 114.4 | 203.1 | 165.0 | 147.9 |
 | Phase at 1.59 MHz (deg) | −0.95 | −0.81 | −0.74 | −0.98 |
+| Supply after power-up (µA) | 114.4 | 203.1 | 165.0 | 147.9 |
+| BN after power-up (V) | 0.742 | 0.683 | 0.766 | 0.649 |
 
-Every row but noise holds there too. An earlier sizing, with top sources of W = 48 µm and cascodes of W = 24 µm, gave k = 1.499 at ff 125 C and 1.71 V, because its top sources left saturation, and the wider devices of attempt 3 mend that.
+Every row but noise holds there too, and `make crossings` ends in `crossings: PASS`. An earlier sizing, with top sources of W = 48 µm and cascodes of W = 24 µm, gave k = 1.499 at ff 125 C and 1.71 V, because its top sources left saturation, and the wider devices of attempt 3 mend that.
 
 ## Benches
 

@@ -35,8 +35,9 @@ fingers, or the met1 of a guard ring), with a met2 riser straight up or down int
 beside its row. In a channel, every net gets a met1 track; the tracks are packed by their left
 ends, and a net whose riser comes from below must lie below a net whose riser comes from above at
 the same x. Where those constraints form a cycle, one net is split into its pins from below and its
-pins from above, on two tracks joined in the corridor (with the present sizes, VSS below the
-band). Risers of one net closer than met2 spacing are joined into one shape.
+pins from above, on two tracks joined in the corridor. `make layout` prints the nets it split in
+each channel (with the present sizes, VDD above the band and none below). Risers of one net
+closer than met2 spacing are joined into one shape.
 
 | pitch | um |
 | --- | --- |
@@ -81,6 +82,19 @@ XRDUM2 have both ends on VSS; signoff's LVS drops them as shorted dummies.
 | `layout/vdba.tcl` | cell `vdba`: rows, resistor array, channels, corridor, port labels; sources the other two and writes all cells |
 | `layout/layout.mk` | the rule of `make layout` |
 
+## Generator cells
+
+Magic names a generator cell by a short hash of its parameter values, and two different sets
+can hash to the same name. With the present sizes two nfets do (W = 4 um in one finger and
+W = 8 um in two), and `make layout` prints
+
+    vdba: Magic's hash names two parameter sets sky130_fd_pr__nfet_01v8_VLF24J, so the second is drawn under a salted name
+
+`make_gencell` in `layout/procs.tcl` then adds a parameter `salt`, which the generator ignores,
+so the second set is drawn in a cell of another name with its own geometry. The message is
+harmless. Without the retry, Magic would draw the second device into the first one's cell, and
+LVS would find the wrong width.
+
 ## Build and check
 
     make layout
@@ -110,5 +124,5 @@ From `signoff run signoff/vdba.toml` at commit f923a4c, whose drc item runs Magi
 | bbox | (0, -10.10) to (88.44, 43.99) um, 88.4 x 54.1 um |
 | area (signoff) | 4776 um2 |
 | DRC | no violation |
-| LVS | 52 devices and 7 ports match, no property errors |
+| LVS | 35 devices and 21 nets match uniquely in netgen's report, after parallel devices are merged, 7 ports, no property errors |
 | guard ring | PASS, 8 pair gates inside a closed VSS ring |
