@@ -31,6 +31,11 @@ signoff: netlist layout
 check-guard: build/gds/vdba.gds
 	$(PYTHON_EXE) rules/guard_ring.py build/gds/vdba.gds --top vdba
 
+# schematic checks of the design review: loop margin of the mirror at every corner
+.PHONY: check-schematic
+check-schematic: netlist
+	signoff sim signoff/vdba_check.toml loop --schematic --samples 0
+
 # project tests
 test:
 	tclsh tests/run.tcl

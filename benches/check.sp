@@ -43,13 +43,13 @@ let bottom = v(p) - 0.2
 let top = v(p) + 0.2
 
 * sweep the swing, keeping each branch's current and drain voltages
-foreach device xm1a xm1b xm2a xm2b xmk xmm1 xmm2
+foreach device xm1a xm1b xm2a xm2b xmk xmf xmfs
   save @m.xdut.xgm.$device$nfet$id @m.xdut.xgm.$device$nfet$vds @m.xdut.xgm.$device$nfet$vdsat
 end
-foreach device xmt1 xmt2 xmc1 xmc2
+foreach device xmp1 xmp2
   save @m.xdut.xgm.$device$pfet$id @m.xdut.xgm.$device$pfet$vds @m.xdut.xgm.$device$pfet$vdsat
 end
-save p xdut.xgm.s1 xdut.xgm.s2 xdut.xgm.t @r.xdut.xgm.xrdp1.x0.rbody[i] @r.xdut.xgm.xrdn1.x0.rbody[i]
+save p xdut.xgm.a xdut.xgm.g xdut.xgm.s1 xdut.xgm.s2 xdut.xgm.t @r.xdut.xgm.xrdp1.x0.rbody[i] @r.xdut.xgm.xrdn1.x0.rbody[i]
 dc vp $&bottom $&top 5m
 
 * least current, its ratio to the bias at the sweep's middle, least Vds margin
@@ -59,7 +59,7 @@ let swing_vpp = p[$&last] - p[0]
 let bias_offset_mv = (p[$&middle] - $core)*1e3
 echo "swing_vpp = $&swing_vpp"
 echo "bias_offset_mv = $&bias_offset_mv"
-foreach device xm1a xm1b xm2a xm2b xmk xmm1 xmm2
+foreach device xm1a xm1b xm2a xm2b xmk xmf xmfs
   let current = @m.xdut.xgm.$device$nfet$id
   let headroom = @m.xdut.xgm.$device$nfet$vds - @m.xdut.xgm.$device$nfet$vdsat
   let least_ua = vecmin(current)*1e6
@@ -69,7 +69,7 @@ foreach device xm1a xm1b xm2a xm2b xmk xmm1 xmm2
   echo "id_ratio_$device = $&ratio"
   echo "vds_margin_{$device}_mv = $&margin_mv"
 end
-foreach device xmt1 xmt2 xmc1 xmc2
+foreach device xmp1 xmp2
   let current = @m.xdut.xgm.$device$pfet$id
   let headroom = @m.xdut.xgm.$device$pfet$vds - @m.xdut.xgm.$device$pfet$vdsat
   let least_ua = vecmin(current)*1e6
@@ -79,6 +79,12 @@ foreach device xmt1 xmt2 xmc1 xmc2
   echo "id_ratio_$device = $&ratio"
   echo "vds_margin_{$device}_mv = $&margin_mv"
 end
+
+* mirror input and gate at the bias point
+let va = v(xdut.xgm.a)[$&middle]
+let vg = v(xdut.xgm.g)[$&middle]
+echo "va_v = $&va"
+echo "vg_v = $&vg"
 
 * pair sources and tail at the swing's bottom
 let vs1_bottom = v(xdut.xgm.s1)[0]

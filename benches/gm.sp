@@ -40,6 +40,24 @@ ac lin 1 1.59e6 1.59e6
 let phase_deg = 180/pi*cph(-i(vz))
 echo "phase_deg = $&phase_deg"
 
+* read the input capacitance at VP at f0
+let cin_pf = imag(-i(vp))/(2*pi*1.59e6)*1e12
+echo "cin_pf = $&cin_pf"
+
+* compare the mirror path with the straight path from 1 MHz to 1 GHz
+ac dec 20 1e6 1e9
+let through_p = -i(vz)
+set straight = $curplot
+alter vp acmag=0
+alter vn acmag=1
+ac dec 20 1e6 1e9
+let through_n = i(vz)
+let path_ratio = mag(through_n)/mag({$straight}.through_p)
+let path_ratio_db = 20*log10(vecmax(path_ratio))
+echo "path_ratio_db = $&path_ratio_db"
+alter vn acmag=0
+alter vp acmag=1
+
 * refer the noise to VP at 1 MHz, at 10 MHz and from 1 kHz to 10 MHz
 noise v(zout) vp lin 1 1e6 1e6
 let noise_nv = inoise_spectrum*1e9

@@ -5,24 +5,53 @@ vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 .param vcore={vdd/2+0.3}
 
-* inputs, VP carrying the AC and THD stimulus
-vp p 0 dc {vcore} ac 1 sin({vcore} 0.2 100k)
+* drive VP with the AC stimulus
+vp p 0 dc {vcore} ac 1
 vn n 0 {vcore}
 
-* device under test, z held at VCM
+* hold z at VCM
 xdut p n z bn bp vdd 0 vdba
 vz z cm 0
 hz zout 0 vz 1
 
-* design R5 at this corner, 0.1 V across it
-vr5 r5p cm 0.1
-xr5 r5p cm 0 vdba_r5
-
 .control
+* keep one thread a run, since signoff runs the corners side by side
 set num_threads=1
+set nfet = ".msky130_fd_pr__nfet_01v8"
+set pfet = ".msky130_fd_pr__pfet_01v8"
+set gm = "[gm]"
+set gmbs = "[gmbs]"
+set id = "[id]"
 
-* spot noise at 1 MHz with each device's contribution
+* print what the noise model needs: side currents, drops and device gm
 op
+let id_side_ua = (@m.xdut.xgm.xm1a$nfet$id + @m.xdut.xgm.xm1b$nfet$id)*1e6
+let gm_side_us = (@m.xdut.xgm.xm1a$nfet$gm + @m.xdut.xgm.xm1b$nfet$gm)*1e6
+let gmbs_side_us = (@m.xdut.xgm.xm1a$nfet$gmbs + @m.xdut.xgm.xm1b$nfet$gmbs)*1e6
+let degeneration_drop_v = v(xdut.xgm.s1) - v(xdut.xgm.t)
+let id_mirror_ua = abs(@m.xdut.xgm.xmp2$pfet$id)*1e6
+let gm_mirror_us = @m.xdut.xgm.xmp2$pfet$gm*1e6
+let mirror_drop_v = v(vdd) - v(xdut.xgm.m2)
+let pair_vgs_v = v(p) - v(xdut.xgm.s1)
+let pair_vds_v = v(z) - v(xdut.xgm.s1)
+let pair_vbs_v = v(xdut.xgm.t) - v(xdut.xgm.s1)
+echo "id_side_ua = $&id_side_ua"
+echo "gm_side_us = $&gm_side_us"
+echo "gmbs_side_us = $&gmbs_side_us"
+echo "degeneration_drop_v = $&degeneration_drop_v"
+echo "id_mirror_ua = $&id_mirror_ua"
+echo "gm_mirror_us = $&gm_mirror_us"
+echo "mirror_drop_v = $&mirror_drop_v"
+echo "pair_vgs_v = $&pair_vgs_v"
+echo "pair_vds_v = $&pair_vds_v"
+echo "pair_vbs_v = $&pair_vbs_v"
+
+* read Gm at 1 kHz
+ac lin 1 1e3 1e3
+let gm_us = real(-i(vz))*1e6
+echo "gm_us = $&gm_us"
+
+* take each device's contribution at 1 MHz
 noise v(zout) vp lin 1 1e6 1e6 1
 setplot noise1
 print all > gm_shares.txt

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the design review of the plan, made before design work began from the statement of work and the plan alone, and of a second review of the same plan. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the project. A finding whose part is not built yet names the step of the plan that will cover it, and it stays open until then.
+This table keeps the findings of the design review of the plan, made before design work began from the statement of work and the plan alone, of a second review of the same plan, and of the review of the plan's third version, which took the follower-held mirror as the transconductor. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the project. A finding whose part is not built yet names the step of the plan that will cover it, and it stays open until then.
 
 First review
 ------------
@@ -18,8 +18,8 @@ First review
    * - 1
      - A folded branch biased at 20 uA cuts off on a signal peak of 24 uA, and THD jumps.
      - serious
-     - Every branch carries at least 1.3 times its peak signal current. In the vdba block the tail carries 24 and each top source 24 reference units, so 12 fold, against a peak of about 18 uA a side.
-     - The check deck (``signoff sim signoff/vdba_check.toml check --schematic``) prints the least current of every output branch over the 0.4 Vpp swing at every corner.
+     - The follower-held mirror of the vdba block has no folded branch. Each pair half carries 34 uA at tt, and over the 0.4 Vpp swing of the check deck no pair half falls below half its bias (12.4 uA of 24.8 uA at ss_cold, the lowest ratio).
+     - The check deck (``signoff sim signoff/vdba_check.toml check --schematic``) prints the least current of every branch over the 0.4 Vpp swing at every corner, and its ratio to the bias.
    * - 2
      - The pair sources sit 0.3 V to 0.5 V above VSS, so gmbs lowers Gm by 10 % to 20 %.
      - serious
@@ -79,7 +79,7 @@ First review
      - The transconductor's noise was estimated at 23 nV/rtHz, and the probes give 32 nV/rtHz to 77 nV/rtHz.
      - serious
      - The output topology is a design study with recorded attempts.
-     - The gm bench's ``noise_nv`` at every corner, and the device shares at tt 27 C and 125 C of each attempt in ``doc/vdba_noise_study.md``. Three attempts bring it from 37.0 to 51.7 nV/rtHz down to 27.3 to 39.3 nV/rtHz after extraction, and the row is unmet, see the pending list.
+     - The gm bench's ``noise_nv`` at every corner, and the device shares at tt 27 C and 125 C of each attempt in ``doc/vdba_noise_study.md``. The folded cascode of attempts 1 to 4 reached 27.3 to 39.3 nV/rtHz after extraction at best. Attempt 5, the follower-held mirror, gives 16.1 to 23.6 nV/rtHz after extraction (``signoff run signoff/vdba.toml``), and the row of 26 nV/rtHz is met at every corner. The plan's budget of 20 nV/rtHz is missed at ss_hot and stays on the pending list.
    * - 14
      - The signed benches probed inner devices, which the extracted netlist renumbers.
      - serious
@@ -88,8 +88,8 @@ First review
    * - 15
      - At gm/ID 5 to 9 the pair sources fall to 0.09 V to 0.17 V at ss -40 C.
      - serious
-     - The pair runs near gm/ID 13 at tt, set by its own headroom, and its sinks are one common tail below the degeneration.
-     - The check deck's least pair source voltage at ss_cold with VP 0.2 V below the core level (0.260 V), and the tail's least voltage (0.218 V) and Vds margin (29 mV at ff_hot).
+     - The pair runs near gm/ID 11 at tt, set by its own headroom, in a deep n-well with its bodies on the tail node, and its sinks are one common tail below the degeneration.
+     - The check deck's least pair source voltage at ss_cold with VP 0.2 V below the core level (0.285 V), the tail's least voltage (0.229 V at ss_cold, 0.174 V at ff_hot) and Vds margin (83 mV at ff_hot), and the pair's least Vds margin (30 mV at ff_hot), from ``signoff sim signoff/vdba_check.toml check --schematic``.
    * - 16
      - A row out of reach could never stand at a release.
      - moderate
@@ -128,3 +128,41 @@ Second review
      - serious
      - f0_ratio of 0.95 needs fp of 44 MHz or more, a lag of 2.06 degrees at f0. The transconductor is given half of it, a row of its own holding the phase of Gm at 1.59 MHz to -1.0 degree or less lag. The rest is for the TIA and node B.
      - Row ``phase`` of ``signoff/vdba.toml``. The TIA's share is open until step 6.
+
+Review of the follower-held mirror
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The probe of the follower-held mirror ran the kit's ss and ff transistors with nominal passives. At the locked ff_hot corner (low passives) its sizing draws 222.8 uA against the row of 220 uA.
+     - serious
+     - Every run of the vdba block uses the locked corners, with high passives at ss and low ones at ff, and the crossings add the other pairings. The block is sized to draw the least it can at ff_hot for its THD (see finding 20).
+     - ``gm.idd_ua`` at the seven corners of ``signoff run signoff/vdba.toml`` and at the four crossings of ``make crossings``. The filter's supply row is open until step 6.
+   * - 20
+     - At the real core level (1.2 V at 1.8 V, 1.155 V at 1.71 V) the probe's THD falls to -40.4 dB at the cold corners, and the tail leaves saturation at 1.71 V.
+     - serious
+     - The block is sized at V_CORE = vdd/2 + 0.3 V. The tail and its bias diode run at L = 1 um for Vds margin, and the pair sits in a deep n-well with its bodies on the tail node, which removes the second harmonic that the body effect made from the common-mode half of a single-ended input. THD is -44 dB or better at every corner and crossing on the schematic; the supply budget of 190 uA at ff_hot is missed (see ``doc/vdba.md``).
+     - ``gm.thd_db`` at the seven corners of the vdba run and at the crossings of ``make crossings``, and the check deck's least Vds margins at ss_cold and ff_hot.
+   * - 21
+     - The lag table reported the natural frequency of the pole pair, while the ac bench measures the -90 degree crossing, which a lag moves about twice as far.
+     - serious
+     - The phase of Gm at 1.59 MHz is held by the own row ``phase`` (-1.0 degree or better), and the mirror loop is compensated so that its lag stays inside it. The filter's f0_ratio and illquad's prediction of it are step 6 and step 4 of the plan.
+     - Row ``phase`` of ``signoff/vdba.toml``. The filter's part is open until step 6.
+   * - 22
+     - At the pair's moderate inversion the halved-W fault lowers K by about a tenth, so Q = 1/(3 - K) can stay at 0.64 or above at a slow corner.
+     - moderate
+     - The design is not weakened for the fault. spec:k of vdba catches it, and every corner where Q stays at 0.64 or above is listed on ``signoff/pending``.
+     - The fault ``pair_w_halved`` of ``signoff/vdba.toml``, with k of the fault at every corner in ``doc/vdba.md`` and the corners on the pending list as ``illquad:miss:pair_w_halved_q``.
+   * - 23
+     - The TIA's noise line needs about 47 uA in its first stage, while its supply line is 30 uA.
+     - serious
+     - The TIA is sized from the tables for its noise line in step 6, with its current taken from other lines. The vdba block's follower is already biased by a small sink from the reference instead of its 20 kOhm resistor.
+     - Open until step 6 (the filter's noise and supply rows at ff_hot and ss_hot).

@@ -39,6 +39,19 @@ proc draw_via1 {x y} {
     draw_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
+# Draw a via2 with metal2 reaching 0.045 um past it in y, as via2.4a asks
+proc draw_via2 {x y} {
+    draw_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    draw_rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    draw_rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+proc draw_via3 {x y} {
+    draw_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    draw_rect metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    draw_rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
 # Draw a vertical metal2 wire whose ends cover a via at both points
 proc draw_riser {x y1 y2} {
     draw_rect metal2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.16}] \
@@ -51,6 +64,32 @@ proc draw_track {y x1 x2} {
         [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.13}]
 }
 
+# Draw a contacted tap along a centre line from x1 y1 to x2 y2, horizontal or vertical
+#
+# tap is psubdiff or nsubdiff. The contacts stop 0.4 um short of each end, as
+# in the kit's guard rings, so that the contact strips of two sides of a
+# ring keep their spacing.
+proc draw_tap_line {tap x1 y1 x2 y2} {
+    set contact [dict get {psubdiff psubdiffcont nsubdiff nsubdiffcont} $tap]
+    set horizontal [expr {abs($y2 - $y1) < 1e-6}]
+    foreach {layer half end} [list $tap 0.085 0.085 locali 0.085 0.085 metal1 0.115 0.115 \
+            $contact 0.085 -0.4 viali 0.085 -0.4] {
+        if {$horizontal} {
+            draw_rect $layer [expr {min($x1, $x2) - $end}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $end}] [expr {$y1 + $half}]
+        } else {
+            draw_rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $end}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $end}]
+        }
+    }
+}
+
+# Draw a closed contacted tap ring on the centre lines x1 y1 x2 y2
+proc draw_tap_ring {tap x1 y1 x2 y2} {
+    draw_tap_line $tap $x1 $y1 $x2 $y1
+    draw_tap_line $tap $x1 $y2 $x2 $y2
+    draw_tap_line $tap $x1 $y1 $x1 $y2
+    draw_tap_line $tap $x2 $y1 $x2 $y2
+}
+
 # Label a port on a via-sized square of metal of its net
 proc port_label {net layer x y} {
     box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
@@ -58,12 +97,12 @@ proc port_label {net layer x y} {
     port make
 }
 
-# Shift a pin list {net x y side} by dx dy
+# Shift a pin list {net x y side ?layer?} by dx dy
 proc shift_pins {pins dx dy} {
     set shifted {}
     foreach pin $pins {
-        lassign $pin net x y side
-        lappend shifted [list $net [expr {$x + $dx}] [expr {$y + $dy}] $side]
+        lassign $pin net x y
+        lappend shifted [lreplace $pin 1 2 [expr {$x + $dx}] [expr {$y + $dy}]]
     }
     return $shifted
 }
@@ -103,7 +142,9 @@ proc make_gencell {generator args} {
 # nets is {drain gate source body}. Side up puts the gate strap and the ring's
 # metal on top, so that every pin is reached from the channel above; side down
 # mirrors that. Contact columns alternate drain, source, drain from the left.
-proc mos_device {name type w l nf nets side {guard 1}} {
+# A mirrored device has its gate pin on the right and its ring pin on the
+# left; the generator's cell is symmetric, so only the pins and straps move.
+proc mos_device {name type w l nf nets side {guard 1} {mirror 0}} {
     global gate_contact_offset well_margin
     lassign $nets drain gate source body
 
@@ -159,7 +200,34 @@ proc mos_device {name type w l nf nets side {guard 1}} {
             [expr {$last_finger + 0.13}] [expr {$y + 0.13}]]
     }
 
-    return [dict create name $name def $def bbox $bbox pins $pins straps $straps]
+    # Mirror the pins and straps about the centre
+    if {$mirror} {
+        set pins [lmap pin $pins {lreplace $pin 1 1 [expr {-[lindex $pin 1]}]}]
+        set straps [lmap strap $straps {
+            lassign $strap layer x1 y1 x2 y2
+            list $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+        }]
+    }
+
+    # Name the well of a pfet by its body net
+    set well [expr {$type eq "pfet" && $guard ? $body : ""}]
+    return [dict create name $name def $def bbox $bbox pins $pins straps $straps well $well]
+}
+
+# Draw one device over another, centred on it
+#
+# Only a device on metals above the other's, such as a MiM cap over a MOS
+# cap, may be stacked.
+proc stack {base overlay} {
+    lassign [dict get $base bbox] x1 y1 x2 y2
+    lassign [dict get $overlay bbox] u1 v1 u2 v2
+    set overlays [expr {[dict exists $base overlays] ? [dict get $base overlays] : {}}]
+    lappend overlays [dict get $overlay name] [dict get $overlay def]
+    return [dict merge $base [dict create \
+        pins [concat [dict get $base pins] [dict get $overlay pins]] \
+        straps [concat [dict get $base straps] [dict get $overlay straps]] \
+        bbox [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]] \
+        overlays $overlays]]
 }
 
 # Fingers to draw a device in: the schematic's, or more where a finger would
@@ -169,6 +237,8 @@ proc layout_fingers {width fingers {widest 10.0}} {
 }
 
 # Place a described device with its centre at x y; return its pins there
+#
+# A strap is a rectangle {layer x1 y1 x2 y2}, or a via {via2 x y} or {via3 x y}.
 proc place_device {device x y} {
     set x [on_grid $x]
     set y [on_grid $y]
@@ -177,23 +247,49 @@ proc place_device {device x y} {
     select cell $instance
     identify [dict get $device name]
     select clear
+    if {[dict exists $device overlays]} {
+        foreach {name def} [dict get $device overlays] {
+            box values [um $x] [um $y] [um $x] [um $y]
+            select cell [getcell $def child 0 0]
+            identify $name
+            select clear
+        }
+    }
     foreach strap [dict get $device straps] {
         lassign $strap layer x1 y1 x2 y2
-        draw_rect $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]
+        if {$layer in {via2 via3}} {
+            draw_$layer [expr {$x1 + $x}] [expr {$y1 + $y}]
+        } else {
+            draw_rect $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]
+        }
     }
     return [shift_pins [dict get $device pins] $x $y]
 }
 
 # Lay devices left to right from x with a gap; return {device x} pairs and the end
+#
+# Two pfets whose wells carry different nets keep the n-well spacing between
+# their wells, which reach the edges of their bboxes.
+set well_gap 1.30
 proc row_positions {devices x gap} {
+    global well_gap
     set placed {}
+    set last_well ""
+    set end $x
     foreach device $devices {
+        set well [expr {[dict exists $device well] ? [dict get $device well] : ""}]
+        if {[llength $placed]} {
+            set space $gap
+            if {$well ne "" && $last_well ne "" && $well ne $last_well} {set space [expr {max($gap, $well_gap)}]}
+            set x [expr {$end + $space}]
+        }
         lassign [dict get $device bbox] x1 y1 x2 y2
         set centre [expr {$x - $x1}]
         lappend placed [list $device $centre]
-        set x [expr {$centre + $x2 + $gap}]
+        set end [expr {$centre + $x2}]
+        set last_well $well
     }
-    return [list $placed [expr {$x - $gap}]]
+    return [list $placed $end]
 }
 
 # Assign the nets of a channel to tracks, bottom up
@@ -338,6 +434,9 @@ proc track_y {y0 track} {
 
 # Draw the tracks of a channel and the risers from its pins; return the
 # track centres of each net
+#
+# A pin on metal1 gets a via1; a pin whose fifth entry is metal2 already
+# lies on the riser's metal.
 proc draw_channel {y0 pins tracks split corridor} {
     set spans [dict create]
     foreach pin $pins {
@@ -354,9 +453,9 @@ proc draw_channel {y0 pins tracks split corridor} {
     }
     set risers {}
     foreach pin $pins {
-        lassign $pin net x y side
+        lassign $pin net x y side layer
         set y_track [track_y $y0 [dict get $tracks [track_net $net $side $split]]]
-        draw_via1 $x $y
+        if {$layer ne "metal2"} {draw_via1 $x $y}
         draw_riser $x $y $y_track
         draw_via1 $x $y_track
         lappend risers [list $net $x [expr {min($y, $y_track)}] [expr {max($y, $y_track)}] $y $y_track]

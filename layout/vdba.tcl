@@ -10,39 +10,53 @@ cellname create vdba
 load vdba
 
 # Describe a MOS device by its schematic size
-proc device {name type width length fingers nets side} {
-    set drawn [layout_fingers $width $fingers]
-    return [mos_device $name $type [expr {double($width) / $drawn}] $length $drawn $nets $side]
+#
+# Options are widest, the widest finger drawn (10 um unless given), and
+# mirror.
+proc device {name type width length fingers nets side args} {
+    set options [dict merge {widest 10.0 mirror 0} $args]
+    set drawn [layout_fingers $width $fingers [dict get $options widest]]
+    return [mos_device $name $type [expr {double($width) / $drawn}] $length $drawn $nets $side 1 \
+        [dict get $options mirror]]
 }
 
-# Describe the nfet row, reached from the channel above it
-#
-# The tail sits beside the matched mirror halves.
-set lower_left [list \
-    [device XMK nfet $tail_width $sink_length $tail_fingers {t BN VSS VSS} up] \
-    [device XMM1 nfet $mirror_width $mirror_length $mirror_fingers {c2 c2 b1 VSS} up] \
-    [device XMM2 nfet $mirror_width $mirror_length $mirror_fingers {Z c2 b2 VSS} up] \
-]
-set lower_right [list \
-    [device XMN3 nfet $bias_diode_width $bias_diode_length 1 {BN BN VSS VSS} up] \
-    [device XMB1 nfet $top_bias_sink_width $sink_length 1 {pt BN VSS VSS} up] \
-    [device XMS1 nfet $start_diode_width $start_diode_length 1 {BP BP nr VSS} up] \
-    [device XMR1 nfet $ref_unit_width $ref_unit_length 1 {nr nr VSS VSS} up] \
-    [device XMR2 nfet $ref_ratio_width $ref_unit_length 1 {BP nr sr VSS} up] \
-]
+# Describe a device as two cells of half its fingers each, NAME_LEFT and NAME_RIGHT
+proc halves {name type width length fingers nets side} {
+    set drawn [layout_fingers $width $fingers]
+    set finger_width [expr {double($width) / $drawn}]
+    set left [expr {($drawn + 1) / 2}]
+    set right [expr {$drawn - $left}]
+    if {$right < 1} {error "$name has one finger and cannot be halved"}
+    return [list [mos_device ${name}_LEFT $type $finger_width $length $left $nets $side] \
+        [mos_device ${name}_RIGHT $type $finger_width $length $right $nets $side]]
+}
 
-# Describe the pfet row, reached from the channel below it
+# Describe the lower row, the tail in two halves, reached from the channel above it
+lassign [halves XMK nfet $tail_width $sink_length $tail_fingers {t bt VSS VSS} up] tail_left tail_right
+set lower_left [list $tail_left]
+set lower_right [list $tail_right]
+
+# Describe the upper row, reached from the channel below it
+#
+# The mirror's halves stand side by side, XMP2 mirrored, each in its own
+# well tied to its own source. The follower and the reference's nfets share
+# the row with the pfets of their stage.
 set upper_left [list \
-    [device XMT1 pfet $top_width $top_length $top_fingers {f1 pt a1 VDD} down] \
-    [device XMC1 pfet $cascode_width $cascode_length $cascode_fingers {Z VSS f1 VDD} down] \
-    [device XMC2 pfet $cascode_width $cascode_length $cascode_fingers {c2 VSS f2 VDD} down] \
-    [device XMT2 pfet $top_width $top_length $top_fingers {f2 pt a2 VDD} down] \
+    [device XCN nfet $decap_width $decap_length 1 {VSS BN VSS VSS} down] \
+    [device XMFS nfet $follower_sink_width $sink_length 1 {g BN VSS VSS} down] \
+    [device XMF nfet $follower_width $follower_length $follower_fingers {VDD a g VSS} down] \
+    [device XMP1 pfet $mirror_width $mirror_length $mirror_fingers {a g m1 m1} down] \
+    [device XMP2 pfet $mirror_width $mirror_length $mirror_fingers {Z g m2 m2} down mirror 1] \
 ]
 set upper_right [list \
-    [device XMPT pfet $top_bias_width $top_bias_length 1 {pt pt at VDD} down] \
-    [device XMP3 pfet $ref_pfet_width $ref_pfet_length 1 {BN BP VDD VDD} down] \
-    [device XMP1 pfet $ref_pfet_width $ref_pfet_length 1 {BP BP VDD VDD} down] \
-    [device XMP2 pfet $ref_pfet_width $ref_pfet_length 1 {nr BP VDD VDD} down] \
+    [device XMP3_REF pfet $ref_pfet_width $ref_pfet_length 1 {BN BP VDD VDD} down] \
+    [device XMP1_REF pfet $ref_pfet_width $ref_pfet_length 1 {BP BP VDD VDD} down] \
+    [device XMP2_REF pfet $ref_pfet_width $ref_pfet_length 1 {nr BP VDD VDD} down] \
+    [device XCP pfet $decap_width $decap_length 1 {VDD BP VDD VDD} down] \
+    [device XMN3 nfet $bias_diode_width $bias_diode_length 1 {BN BN VSS VSS} down] \
+    [device XMS1 nfet $start_diode_width $start_diode_length 1 {BP BP nr VSS} down] \
+    [device XMR1 nfet $ref_unit_width $ref_unit_length 1 {nr nr VSS VSS} down] \
+    [device XMR2 nfet $ref_ratio_width $ref_unit_length 1 {BP nr sr VSS} down] \
 ]
 
 # List the units of a resistor chain as {name first_net second_net first_side}
@@ -80,35 +94,33 @@ proc interleave {first second} {
     return $merged
 }
 
-# Take every other unit of a chain
-proc alternate {units parity} {
-    set chosen {}
-    set index 0
-    foreach unit $units {
-        if {$index % 2 == $parity} {lappend chosen $unit}
-        incr index
-    }
-    return $chosen
+# Take the first or the second half of a chain's units
+proc half {units which} {
+    set count [expr {([llength $units] + 1) / 2}]
+    return [expr {$which == 0 ? [lrange $units 0 [expr {$count - 1}]] : [lrange $units $count end]}]
 }
 
 # Order the resistor units
 #
-# The degeneration halves sit in the middle, RTP/RTN and RMP/RMN mirrored
-# about it, and the two bias chains split unit by unit to both sides, where
-# they are interleaved. A dummy at each end has both ends on VSS.
-set reference [chain RB $ref_resistor_units sr VSS down]
-set top_bias [chain RTB $top_bias_units VDD at up]
-set left [concat [chain RTP $top_units VDD a1 down] [chain RMP $mirror_units b1 VSS down] \
-    [interleave [alternate $reference 0] [alternate $top_bias 0]]]
-set right [concat [chain RTN $top_units VDD a2 down] [chain RMN $mirror_units b2 VSS down] \
-    [interleave [alternate $reference 1] [alternate $top_bias 1]]]
+# The degeneration halves sit in the middle and RMP/RMN are mirrored about
+# them. The filter chain RF and the reference's RB each put their first half
+# on the left and their second half on the right, interleaved there, so that
+# a chain's neighbouring units stay close. A dummy at each end has both ends
+# on VSS.
+set reference [chain RB $ref_resistor_units sr VSS up]
+set filter [chain RF $tail_filter_units BN bt down]
+set left [concat [chain RMP $mirror_units VDD m1 up] \
+    [interleave [lreverse [half $filter 0]] [lreverse [half $reference 0]]]]
+set right [concat [chain RMN $mirror_units VDD m2 up] \
+    [interleave [half $filter 1] [half $reference 1]]]
 set resistor_order [concat {{XRDUM1 VSS VSS down}} [lreverse $left] \
-    [chain RDP $degeneration_half_units s1 t down] [chain RDN $degeneration_half_units s2 t down] $right {{XRDUM2 VSS VSS down}}]
+    [chain RDP $degeneration_half_units s1 t up] [chain RDN $degeneration_half_units s2 t up] $right {{XRDUM2 VSS VSS down}}]
 puts "vdba: resistor order [lmap unit $resistor_order {lindex $unit 0}]"
 
 # Describe the resistor array
 set resistor_count [llength $resistor_order]
-set resistor_def [make_gencell sky130::sky130_fd_pr__res_high_po_0p69 \
+set resistor_generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $res_width]]
+set resistor_def [make_gencell $resistor_generator \
     w $res_width l $res_length nx $resistor_count guard 1 viagt 100]
 set resistor_ring [lmap value [cellname list property $resistor_def FIXED_BBOX] {expr {$value / 200.0}}]
 set resistor_pitch [expr {$res_width + 0.48}]
@@ -131,11 +143,51 @@ set resistors [dict create name XR def $resistor_def pins $resistor_pins straps 
     bbox [list [expr {$x1 - $well_margin}] [expr {$y1 - $well_margin}] \
         [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]]]
 
-# Describe the middle band: decaps, pair and resistors
+# Describe the MiM capacitor, with the pins of both plates on metal2 above it
+#
+# The cap lies 0.2 um inside the FIXED_BBOX of the generator's cell, and the
+# cell's metal3 plate ends 1.46 um past it on the right, under the via3
+# column of the bottom plate. The top plate reaches a metal3 island through
+# a metal4 tab, and the island keeps 1.34 um from the cap (capm.11). The
+# bottom plate drops a via2 beside the cap, 0.34 um from it (capm.8 asks
+# 0.1 um). Both pins are on metal2 and need no via1.
+proc mim_device {name width length top bottom} {
+    set def [make_gencell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
+    lassign [lmap value [cellname list property $def FIXED_BBOX] {expr {$value / 200.0}}] x1 y1 x2 y2
+    set cap_x1 [expr {$x1 + 0.2}]
+    set cap_x2 [expr {$x2 - 0.2}]
+    set cap_y2 [expr {$y2 - 0.2}]
+
+    # Find the top plate's tab, island and vias
+    set top_x [expr {$cap_x1 + 1.0}]
+    set island_bottom [expr {$cap_y2 + 1.39}]
+    set top_via3 [expr {$island_bottom + 0.22}]
+    set top_via2 [expr {$top_via3 + 0.5}]
+    set island_top [expr {$top_via2 + 0.25}]
+
+    # Find the bottom plate's via
+    set bottom_x [expr {$cap_x2 + 0.48}]
+    set bottom_via2 [expr {$cap_y2 - 0.3}]
+
+    set straps [list \
+        [list metal4 [expr {$top_x - 0.3}] [expr {$cap_y2 - 0.4}] [expr {$top_x + 0.3}] [expr {$top_via3 + 0.2}]] \
+        [list metal3 [expr {$top_x - 0.3}] $island_bottom [expr {$top_x + 0.3}] $island_top] \
+        [list via3 $top_x $top_via3] [list via2 $top_x $top_via2] [list via2 $bottom_x $bottom_via2] \
+    ]
+    set pins [list [list $top $top_x $top_via2 up metal2] [list $bottom $bottom_x $bottom_via2 up metal2]]
+    set bbox [list $x1 $y1 [expr {$x2 + 1.46}] [expr {$island_top + 0.3}]]
+    return [dict create name $name def $def bbox $bbox pins $pins straps $straps]
+}
+
+# Describe the band: filter cap under the compensation cap, pair and resistors
+#
+# Stack the MiM cap over the MOS cap XCF to save its area. XCF's top is its
+# gate on bt, which XCF itself holds still, so the coupling to the MiM's
+# bottom plate does no harm. The MiM's pins go up and XCF's down.
 set pair [dict create name Xpair def vdba_pair pins $pair_pins straps {} bbox $pair_bbox]
 set band_left [list \
-    [device XCN nfet $decap_width $decap_length 1 {VSS BN VSS VSS} down] \
-    [device XCP pfet $decap_width $decap_length 1 {VDD BP VDD VDD} up] \
+    [stack [device XCF nfet $tail_cap_width $tail_cap_length $tail_cap_fingers {VSS bt VSS VSS} down widest 20.0] \
+        [mim_device XCC $compensation_width $compensation_length a g]] \
     $pair \
 ]
 set band_right [list $resistors]
@@ -147,7 +199,7 @@ proc side_pins {placed side} {
         lassign $entry device x y
         foreach pin [dict get $device pins] {
             lassign $pin net px py pin_side
-            if {$pin_side eq $side} {lappend pins [list $net [expr {$px + $x}] [expr {$py + $y}] $side]}
+            if {$pin_side eq $side} {lappend pins [lreplace $pin 1 2 [expr {$px + $x}] [expr {$py + $y}]]}
         }
     }
     return $pins
@@ -158,8 +210,8 @@ proc place_rows {corridor_nets} {
     global lower_left lower_right band_left band_right upper_left upper_right wiring
     set gap 1.0
     set left_end 0
-    foreach part [list $lower_left $band_left $upper_left] {
-        lassign [row_positions $part 0 $gap] placed end
+    foreach part [list $lower_left $band_left $upper_left] row_gap [list 0 $gap 0] {
+        lassign [row_positions $part 0 $row_gap] placed end
         set left_end [expr {max($left_end, $end)}]
     }
     set corridor [dict create]
@@ -228,7 +280,7 @@ set band_y [expr {$lower_channel + [channel_height $lower_count] - [extreme [dic
 set upper_channel [expr {$band_y + [extreme [dict get $rows band] 3 max]}]
 set upper_row_y [expr {$upper_channel + [channel_height $upper_count]}]
 
-# Place the devices, the nfet row hanging below y = 0 and the pfet row standing on its channel
+# Place the devices, the lower row hanging below y = 0 and the upper row standing on its channel
 foreach row {lower band upper} {
     set placed {}
     foreach entry [dict get $rows $row] {

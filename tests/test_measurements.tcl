@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source benches/compare.tcl
+source benches/noise_model.tcl
 set work [file join $root build/tests/measurements]
 set case_folder [file join $root tests/cases/measurements]
 file delete -force $work
@@ -141,22 +142,7 @@ proc ngspice_tt {folder deck} {
 }
 
 proc tt_header {} {
-    set kit $::env(PDK_ROOT)/sky130A/libs.tech/combined
-    set lines {
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
-        ".param process_mc_factor=1" ".param mismatch_factor=1"
-    }
-    foreach file {
-        continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
-        continuous/parameters_cap_nom.spice continuous/models_global.spice
-        continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice
-        continuous/models_resistors.spice continuous/models_capacitors.spice
-        corners/tt.spice corners/tt/specialized_cells.spice
-        rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice
-    } {
-        lappend lines ".include $kit/$file"
-    }
-    lappend lines ".temp 27" ".param vdd=1.8"
+    set lines [list [noise_model::tt_header 27] ".param vdd=1.8"]
     lappend lines ".include $::root/netlist/vdba.spice" ".include $::root/netlist/vdba_r5.spice"
     return [join $lines \n]
 }
@@ -236,9 +222,9 @@ refused "greatest, garbled value" {not a number} {compare::greatest {a 1 b 2..5}
 puts "-- figure reader and bound of the design review"
 set logs [file join $work logs]
 file mkdir $logs
-write_text [file join $logs good.log] "Note: no compatibility mode\nid_ratio_xmc1 = 0.25\nrd_ohm = 8.64E+03\n"
-write_text [file join $logs garbled.log] "id_ratio_xmc1 = 0.25\nrd_ohm = 8.6e3x\n"
-write_text [file join $logs error.log] "id_ratio_xmc1 = 0.25\nError: no such vector rd_ohm\n"
+write_text [file join $logs good.log] "Note: no compatibility mode\nid_ratio_xmp1 = 0.25\nrd_ohm = 8.64E+03\n"
+write_text [file join $logs garbled.log] "id_ratio_xmp1 = 0.25\nrd_ohm = 8.6e3x\n"
+write_text [file join $logs error.log] "id_ratio_xmp1 = 0.25\nError: no such vector rd_ohm\n"
 check "figures read from a clean log" {
     set figures [read_figures [file join $::logs good.log]]
     if {[figure $figures rd_ohm] != 8640.0 || [dict size $figures] != 2} {error "read $figures"}
@@ -246,8 +232,8 @@ check "figures read from a clean log" {
 refused "garbled figure in a log" {not a number} {read_figures [file join $::logs garbled.log]}
 refused "error line in a log" {Error: no such vector} {read_figures [file join $::logs error.log]}
 refused "missing log" {no log} {read_figures [file join $::logs absent.log]}
-refused "missing figure" {no figure vds_margin_xmc1_mv} {
-    figure [read_figures [file join $::logs good.log]] vds_margin_xmc1_mv
+refused "missing figure" {no figure vds_margin_xmp1_mv} {
+    figure [read_figures [file join $::logs good.log]] vds_margin_xmp1_mv
 }
 set least_ratio [expr {1.0 - 1.0/1.3}]
 set just_inside [expr {$least_ratio + 1e-4}]
@@ -347,9 +333,9 @@ refused "garbled line" {line 701 .* is not 'time value'} {thd_of [file join $thd
 
 puts "-- check deck at every corner: signoff sim signoff/vdba_check.toml check --schematic"
 set corner_names [corners]
-set nfets {xm1a xm1b xm2a xm2b xmk xmm1 xmm2}
-set pfets {xmt1 xmt2 xmc1 xmc2}
-set branches {xm1a xm1b xm2a xm2b xmc1 xmc2 xmm1 xmm2 xmt1 xmt2}
+set nfets {xm1a xm1b xm2a xm2b xmk xmf xmfs}
+set pfets {xmp1 xmp2}
+set branches {xm1a xm1b xm2a xm2b xmp1 xmp2 xmf}
 set current_sources [concat $nfets $pfets]
 set checks {}
 check "check deck runs at [join $corner_names {, }]" {
@@ -367,7 +353,7 @@ check "check deck prints every figure at every corner" {
                 figure $figures $name
             }
         }
-        foreach name {vs1_bottom_v vs2_bottom_v rd_ohm} {figure $figures $name}
+        foreach name {vs1_bottom_v vs2_bottom_v vt_least_v va_v vg_v rd_ohm} {figure $figures $name}
     }
 }
 check "check deck sweeps 0.4 Vpp about the operating point at every corner" {
@@ -429,13 +415,53 @@ check "k within 10% of the degenerated pair's hand figure at tt" {
         [expr {$gm_hand*1e6}] $k_hand [figure $::bench k] [expr {100*$d}]]
 }
 
+set deck_body [join [lrange [split [read_text benches/gm.sp] \n] 1 end] \n]
+
+# Input capacitance and path ratio against a cell of known values
+
+# The stand-in cell sinks 100 uS times VP at z and sources 120 uS times VN
+# into it, with 0.2 pF from VP to ground, so the bench must read 0.2 pF and
+# a path ratio of 20*log10(1.2) = 1.584 dB. A swapped sign of the input
+# current would read -0.2 pF, and a swapped ratio -1.584 dB.
+puts "-- gm bench copy with ngspice at tt, on a stand-in cell of known values"
+set stand_in {
+.subckt vdba p n z bn bp vdd vss
+cin p vss 0.2p
+gstraight z vss p vss 100u
+gmirror vss z n vss 120u
+rbn bn vss 1k
+rbp bp vss 1k
+rvdd vdd vss 1meg
+.ends
+}
+set stand_in_figures {}
+check "bench copy runs on the stand-in cell" {
+    set folder [file join $::work stand_in]
+    file mkdir $folder
+    set header [string map [list ".include $::root/netlist/vdba.spice" $::stand_in] [tt_header]]
+    write_text [file join $folder bench.sp] "* gm bench copy, stand-in cell\n$header\n$::deck_body\n"
+    set ::stand_in_figures [ngspice_tt $folder [file join $folder bench.sp]]
+    return ": cin_pf = [figure $::stand_in_figures cin_pf], path_ratio_db = [figure $::stand_in_figures path_ratio_db]"
+}
+check "cin_pf reads the stand-in's 0.2 pF within 1%" {
+    set d [compare::relative [figure $::stand_in_figures cin_pf] 0.2 0.01]
+    return ": [format %+.3f%% [expr {100*$d}]]"
+}
+check "path_ratio_db reads 20*log10(1.2) within 0.01 dB" {
+    set d [compare::absolute [figure $::stand_in_figures path_ratio_db] [expr {20*log10(1.2)}] 0.01]
+    return ": [format %+.4f $d] dB"
+}
+check "gm_us reads the stand-in's 100 uS within 0.1%" {
+    compare::relative [figure $::stand_in_figures gm_us] 100.0 0.001
+    return
+}
+
 # Noise against a source resistor
 
 puts "-- gm bench copies with ngspice at tt, without and with 10 kOhm in series with VP"
 set resistance 10e3
 set kelvin [expr {27 + 273.15}]
 set expected_rise [expr {sqrt(4*1.380649e-23*$kelvin*$resistance)*1e9}]
-set deck_body [join [lrange [split [read_text benches/gm.sp] \n] 1 end] \n]
 set noise_plain {}
 set noise_resistor {}
 check "bench copy without the resistor" {
@@ -511,6 +537,24 @@ refused "a hand figure twice too large" {differs} {
 }
 refused "shares without the degeneration" {no figure share_xgm_xrdp1} {
     degeneration_sim [dict remove $::shares share_xgm_xrdp1]
+}
+
+# Noise model against .noise at tt
+
+puts "-- noise model of benches/noise_model.tcl against the shares at tt"
+check "pair and mirror resistors within 25 % of their .noise shares at tt" {
+    set folder [file join $::work signoff.shares spec shares tt]
+    set op [noise_model::read_figures [file join $folder run.log]]
+    set shares [noise_model::read_figures [file join $folder post.log]]
+    set gamma [noise_model::device_gamma [file join $::work noise_model] [noise_model::tt_header 27] \
+        netlist/vdba.spice XM1A $op 300.15]
+    lassign [noise_model::compare $op $shares $gamma 1.0 300.15 0.25] rows misses
+    foreach row $rows {
+        puts [format "     %-18s predicted %6.2f %%, .noise %6.2f %%, %+6.1f %%" \
+            {*}[lrange $row 0 2] [expr {100*[lindex $row 3]}]]
+    }
+    if {[llength $misses]} {error "out of 25 %: $misses"}
+    return [format ": pair device factor %.3f" $gamma]
 }
 
 puts "$passed passed, $failed failed"

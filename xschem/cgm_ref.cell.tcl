@@ -18,7 +18,7 @@ set nodes [list sr]
 for {set i 1} {$i < $ref_resistor_units} {incr i} {lappend nodes rb$i}
 lappend nodes VSS
 for {set i 0} {$i < $ref_resistor_units} {incr i} {
-    device RB[expr {$i + 1}] sky130_fd_pr/res_high_po_0p69 \
+    device RB[expr {$i + 1}] sky130_fd_pr/res_high_po_1p41 \
         [list P [lindex $nodes $i] M [lindex $nodes [expr {$i + 1}]] B VSS] [list L $res_length]
 }
 

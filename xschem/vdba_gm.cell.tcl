@@ -1,4 +1,4 @@
-# Folded-cascode transconductor of the VDBA
+# Transconductor of the VDBA
 
 source [file join [file dirname [info script]] vdba.params]
 
@@ -16,23 +16,20 @@ proc chain {name from to units} {
     for {set i 1} {$i < $units} {incr i} {lappend nodes [string tolower $name]$i}
     lappend nodes $to
     for {set i 0} {$i < $units} {incr i} {
-        device $name[expr {$i + 1}] sky130_fd_pr/res_high_po_0p69 \
+        device $name[expr {$i + 1}] sky130_fd_pr/res_high_po_1p41 \
             [list P [lindex $nodes $i] M [lindex $nodes [expr {$i + 1}]] B VSS] [list L $res_length]
     }
 }
 
-# Bias the top sources
-device MB1 sky130_fd_pr/nfet_01v8 {D pt G BN S VSS B VSS} [list L $sink_length W $top_bias_sink_width nf 1]
-chain RTB VDD at $top_bias_units
-device MPT sky130_fd_pr/pfet_01v8 {D pt G pt S at B VDD} [list L $top_bias_length W $top_bias_width nf 1]
-
 # Place the input pair as a cross-quad with dummies
-device M1A sky130_fd_pr/nfet_01v8 {D f1 G VP S s1 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
-device M1B sky130_fd_pr/nfet_01v8 {D f1 G VP S s1 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
-device M2A sky130_fd_pr/nfet_01v8 {D f2 G VN S s2 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
-device M2B sky130_fd_pr/nfet_01v8 {D f2 G VN S s2 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
+#
+# VP drives the devices whose drains are z, VN those whose drains feed the mirror.
+device M1A sky130_fd_pr/nfet_01v8 {D Z G VP S s1 B t} [list L $pair_length W $pair_width nf $pair_fingers]
+device M1B sky130_fd_pr/nfet_01v8 {D Z G VP S s1 B t} [list L $pair_length W $pair_width nf $pair_fingers]
+device M2A sky130_fd_pr/nfet_01v8 {D a G VN S s2 B t} [list L $pair_length W $pair_width nf $pair_fingers]
+device M2B sky130_fd_pr/nfet_01v8 {D a G VN S s2 B t} [list L $pair_length W $pair_width nf $pair_fingers]
 foreach dummy {MD1 MD2 MD3 MD4} {
-    device $dummy sky130_fd_pr/nfet_01v8 {D VSS G VSS S VSS B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
+    device $dummy sky130_fd_pr/nfet_01v8 {D t G t S t B t} [list L $pair_length W $pair_width nf $pair_fingers]
 }
 
 # Join both degeneration halves at one tail
@@ -40,22 +37,21 @@ foreach dummy {MD1 MD2 MD3 MD4} {
 # The tail's noise current divides equally into both sides, so it stays common mode.
 chain RDP s1 t $degeneration_half_units
 chain RDN s2 t $degeneration_half_units
-device MK sky130_fd_pr/nfet_01v8 {D t G BN S VSS B VSS} [list L $sink_length W $tail_width nf $tail_fingers]
+device MK sky130_fd_pr/nfet_01v8 {D t G bt S VSS B VSS} [list L $sink_length W $tail_width nf $tail_fingers]
 
-# Feed the pair drains from degenerated top sources
-chain RTP VDD a1 $top_units
-chain RTN VDD a2 $top_units
-device MT1 sky130_fd_pr/pfet_01v8 {D f1 G pt S a1 B VDD} [list L $top_length W $top_width nf $top_fingers]
-device MT2 sky130_fd_pr/pfet_01v8 {D f2 G pt S a2 B VDD} [list L $top_length W $top_width nf $top_fingers]
+# Filter the tail's gate from the reference's noise
+chain RF BN bt $tail_filter_units
+device CF sky130_fd_pr/nfet_01v8 {D VSS G bt S VSS B VSS} [list L $tail_cap_length W $tail_cap_width nf $tail_cap_fingers]
 
-# Fold through pfet cascodes
-#
-# Their gates sit on VSS, because their own Vsg holds the fold nodes near 1.2 V.
-device MC1 sky130_fd_pr/pfet_01v8 {D Z G VSS S f1 B VDD} [list L $cascode_length W $cascode_width nf $cascode_fingers]
-device MC2 sky130_fd_pr/pfet_01v8 {D c2 G VSS S f2 B VDD} [list L $cascode_length W $cascode_width nf $cascode_fingers]
+# Mirror side n into z through degenerated pfets, each body on its own source
+device MP1 sky130_fd_pr/pfet_01v8 {D a G g S m1 B m1} [list L $mirror_length W $mirror_width nf $mirror_fingers]
+device MP2 sky130_fd_pr/pfet_01v8 {D Z G g S m2 B m2} [list L $mirror_length W $mirror_width nf $mirror_fingers]
+chain RMP VDD m1 $mirror_units
+chain RMN VDD m2 $mirror_units
 
-# Mirror side n into z through a degenerated nfet mirror
-device MM1 sky130_fd_pr/nfet_01v8 {D c2 G c2 S b1 B VSS} [list L $mirror_length W $mirror_width nf $mirror_fingers]
-device MM2 sky130_fd_pr/nfet_01v8 {D Z G c2 S b2 B VSS} [list L $mirror_length W $mirror_width nf $mirror_fingers]
-chain RMP b1 VSS $mirror_units
-chain RMN b2 VSS $mirror_units
+# Hold node a one nfet Vgs above the mirror gates with a follower
+device MF sky130_fd_pr/nfet_01v8 {D VDD G a S g B VSS} [list L $follower_length W $follower_width nf $follower_fingers]
+device MFS sky130_fd_pr/nfet_01v8 {D g G BN S VSS B VSS} [list L $sink_length W $follower_sink_width nf 1]
+
+# Split the poles of the mirror loop with a capacitor across the follower
+device CC sky130_fd_pr/cap_mim_m3_1 {c0 a c1 g} [list W $compensation_width L $compensation_length MF 1]

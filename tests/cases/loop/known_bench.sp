@@ -1,0 +1,3 @@
+* Environment of the known loop
+xamp 0 amp
+.end

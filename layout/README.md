@@ -1,42 +1,110 @@
 # vdba layout
 
-The vdba block (constant-gm reference and folded-cascode transconductor) is drawn by Magic
-scripts from the sizes in `xschem/vdba.params`; a change there changes the layout on the next
-`make layout`. Every device is a kit generator cell (`sky130_fd_pr__nfet_01v8`, `..._pfet_01v8`,
-`..._res_high_po_0p69`).
+The vdba block holds the constant-gm reference and the transconductor. The transconductor is a
+degenerated nfet pair in an isolated p-well with a 480 um tail, loaded by a pfet mirror whose
+gates a source follower holds, and a MiM capacitor sits across the follower. Magic scripts draw it from the sizes in
+`xschem/vdba.params`, so a change there changes the layout on the next `make layout`. Every
+device is a kit generator cell (`sky130_fd_pr__nfet_01v8`, `..._pfet_01v8`,
+`..._res_high_po_1p41`, `..._cap_mim_m3_1`).
 
 ## Floorplan
 
 From bottom to top:
 
-| part | contents |
-| --- | --- |
-| nfet row | XMK XMM1 XMM2, corridor, XMN3 XMB1 XMS1 XMR1 XMR2 |
-| lower channel | met1 tracks, reached by met2 risers from the row below and the band above |
-| band | XCN XCP and the pair cell `vdba_pair`, corridor, the resistor array |
-| upper channel | as the lower one, for the band and the pfet row |
-| pfet row | XMT1 XMC1 XMC2 XMT2, corridor, XMPT XMP3 XMP1 XMP2 |
+| part | left of the corridor | right of the corridor |
+| --- | --- | --- |
+| lower row | XMK_LEFT | XMK_RIGHT |
+| lower channel | met1 tracks, reached by met2 risers from the row below and the band above | |
+| band | XCF with XCC over it, the pair cell `vdba_pair` | the resistor array |
+| upper channel | as the lower one, for the band and the upper row | |
+| upper row | XCN XMFS XMF XMP1 XMP2 | XMP3_REF XMP1_REF XMP2_REF XCP XMN3 XMS1 XMR1 XMR2 |
 
-- Each row device has the generator's guard ring: p taps to VSS around nfets, n taps in the
-  device's nwell to VDD around pfets. Neighbouring pfets share one nwell.
-- The corridor is a column without devices, between the left and right parts of every row. A
-  net that both channels carry has a vertical met2 line there; so does a net that a channel
-  splits (see below). The port labels sit on these lines.
-- The matched halves sit side by side: XMM1 XMM2 beside the tail XMK, XMT1 XMC1 XMC2 XMT2, and the pfet
-  mirror XMP3 XMP1 XMP2.
-- A device wider than 10 um a finger is drawn in more fingers (XMR2: 2 of 8 um); netgen merges
-  them again. Finger widths and lengths are rounded to 10 nm (the pair's 3.875 um finger is
-  drawn 3.88 um, 0.13% over), well inside LVS's 1%.
+The tail XMK is drawn as two cells of half its fingers each, XMK_LEFT and XMK_RIGHT, one at each
+side of the corridor. Netgen merges them again, as it merges any parallel fingers.
+
+The MiM capacitor XCC stands over the MOS capacitor XCF, which saves its area. XCF's top is its
+gate on net bt, which XCF itself holds still, so the coupling to XCC's bottom plate does no harm.
+XCC's top plate (net a) reaches a metal3 island through a metal4 tab and via3, and its bottom
+plate (net g) drops a via2 beside the cap. Both come down to metal2 and rise into the upper
+channel, while XCF's pins go down.
+
+The follower XMF, its sink XMFS and the reference's nfets share the upper row with the pfets of
+their stage. Each row device has the generator's guard ring, which is a p tap ring on VSS around
+an nfet and an n tap ring in the device's own well around a pfet. The mirror pfets XMP1 and XMP2
+stand side by side, XMP2 mirrored about the line between them, and each has a well of its own,
+tied to its own source (m1 and m2). Pfets whose wells carry different nets are placed 1.3 um
+apart (nwell.2a asks 1.27 um), while the reference pfets and XCP abut and share one VDD well.
+
+The corridor is a column without devices between the left and right parts of every row. A net
+that both channels carry has a vertical met2 line there, and so does a net that a channel splits
+(see below). Most port labels sit on these lines.
+
+A device wider than 10 um a finger is drawn in more fingers (XMP1 and XMP2 in 16 of 10 um, XMF
+in 2 of 10 um), and netgen merges them again. XCF is drawn in one 20 um finger, which makes it
+square. Finger widths and lengths are rounded to 10 nm, well inside LVS's 1%.
+
+## Pair cell
+
+`vdba_pair` holds the input pair as a cross-quad, with a dummy at both ends of each row:
+
+| row | devices |
+| --- | --- |
+| upper, reached from above | XMD1 XM1A (VP) XM2A (VN) XMD2 |
+| lower, reached from below | XMD3 XM2B (VN) XM1B (VP) XMD4 |
+
+The pair's bodies are on net t, so the pair sits in a deep n-well pocket, and the cell holds the
+pocket with its well ring and the guard ring around them. From the inside out, you find these
+shapes around the rows:
+
+| shape | layers | net |
+| --- | --- | --- |
+| body strip between the rows, 1 um past their ends | p+ tap, licon, li1, mcon, met1 | t |
+| n-well ring, 1.5 um wide | n-well with a closed n+ tap, licon, li1, mcon and met1 | VDD |
+| deep n-well under the pocket, its edge 0.4 um inside the ring's outer edge | deep n-well | VDD, through the ring |
+| guard ring | closed p+ tap, licon, li1, mcon, met1 | VSS |
+
+The n-well ring reaches 0.4 um outside the deep n-well (nwell.5) and 1.1 um inside it (nwell.6
+asks 1.03 um). The dummies have all four terminals on t. The strip's ends carry its pins, one
+rising into each channel.
+
+The body tap is a single open strip on purpose. `rules/guard_ring.py` judges each pair gate
+against the innermost closed p+ tap ring around it, and a closed ring of t taps would hide the
+VSS ring from it. The strip also keeps every n diffusion of the pocket within Magic's LU.2.1
+distance whatever the width of the rows.
+
+The cell's bbox reaches 3 um above the deep n-well, so that with the least channel of 1.5 um
+the pfet wells of the upper row keep 4.5 um from it (nwell.7). Its other sides face only nfets
+and resistors and stop 0.3 um outside the VSS ring.
+
+The guard ring is drawn by one block of `layout/vdba_pair.tcl`, from `# Draw the guard ring` to
+the line before `# Report the cell`. Without it, the layout still builds and passes DRC and LVS,
+but `make check-guard` fails, which `tests/faults/guard_ring_deleted.patch` checks.
+
+## Resistors
+
+All resistors are units of `sky130_fd_pr__res_high_po_1p41`, `res_width` by `res_length`, in one
+generator array with one guard ring. The degeneration halves RDP and RDN are in the middle, and
+RMP and RMN are mirrored about them. The filter chain RF and the reference's chain RB each put
+their first half on the left and their second half on the right, interleaved there, so that
+neighbouring units of one chain stay close. With the present sizes the order, left to right, is:
+
+    XRDUM1 XRF1 XRB1 XRF2 XRF3 XRB2 XRF4 XRF5 XRB3 XRF6 XRF7 XRB4 XRF8 XRF9 XRB5 XRF10 XRF11 XRB6
+    XRF12 XRMP2 XRMP1 XRDP1 XRDN1 XRMN1 XRMN2 XRF13 XRB7 XRF14 XRF15 XRF16 XRB8 XRF17 XRF18 XRB9
+    XRF19 XRF20 XRB10 XRF21 XRF22 XRF23 XRB11 XRF24 XRDUM2
+
+`make layout` prints the order for the sizes it read. A unit's ends alternate between bottom and
+top along its chain, so every inner node of a chain stays in one channel. The dummies XRDUM1 and
+XRDUM2 have both ends on VSS, and signoff's LVS drops them as shorted dummies.
 
 ## Routing
 
 Each device pin is a via1 on the device's met1 (a contact column, a gate strap that joins all
-fingers, or the met1 of a guard ring), with a met2 riser straight up or down into the channel
-beside its row. In a channel, every net gets a met1 track; the tracks are packed by their left
-ends, and a net whose riser comes from below must lie below a net whose riser comes from above at
-the same x. Where those constraints form a cycle, one net is split into its pins from below and its
-pins from above, on two tracks joined in the corridor. `make layout` prints the nets it split in
-each channel (with the present sizes, VDD above the band and none below). Risers of one net
+fingers, or the met1 of a ring), with a met2 riser straight up or down into the channel beside
+its row. XCC's two pins are already on met2 and get no via1. In a channel, every net gets a met1
+track. The tracks are packed by their left ends, and a net whose riser comes from below must lie
+below a net whose riser comes from above at the same x. Where those constraints form a cycle, one
+net is split into its pins from below and its pins from above, on two tracks joined in the
+corridor. `make layout` prints the tracks and the nets it split in each channel. Risers of one net
 closer than met2 spacing are joined into one shape.
 
 | pitch | um |
@@ -45,84 +113,69 @@ closer than met2 spacing are joined into one shape.
 | corridor line | 0.42 |
 | risers, least | 0.40 |
 
-## Pair cell
-
-`vdba_pair` holds the input pair as a cross-quad, with a dummy at both ends of each row, inside a
-closed p+ guard ring (tap, licon, li1, mcon and met1 all round) tied to VSS:
-
-| row | devices |
-| --- | --- |
-| upper, reached from above | XMD1 XM1A (VP) XM2A (VN) XMD2 |
-| lower, reached from below | XMD3 XM2B (VN) XM1B (VP) XMD4 |
-
-The ring is drawn by one block of `layout/vdba_pair.tcl`, from `# Draw the guard ring` to the
-line before `# Report the cell`. Without it, the layout still builds and LVS still matches, but
-`rules/guard_ring.py` fails and Magic's LU.2 (n diffusion over 15 um from a p tap) fails.
-
-## Resistors
-
-All resistors are units of `sky130_fd_pr__res_high_po_0p69`, `res_width` by `res_length`, in one
-generator array with one guard ring. The degeneration halves RDP and RDN are in the middle, RTP/RTN and
-RMP/RMN are mirrored about it, and the bias chains RB and RTB are split unit by unit to both
-sides and interleaved there. With the present sizes the order, left to right, is:
-
-    XRDUM1 XRTB11 XRB7 XRTB9 XRB5 XRTB7 XRTB5 XRB3 XRTB3 XRB1 XRTB1 XRMP1 XRTP1 XRDP1 XRDN1
-    XRTN1 XRMN1 XRTB2 XRB2 XRTB4 XRB4 XRTB6 XRTB8 XRB6 XRTB10 XRB8 XRTB12 XRDUM2
-
-`make layout` prints the order for the sizes it read. A unit's ends alternate between bottom and
-top along its chain, so every inner node of a chain stays in one channel. The dummies XRDUM1 and
-XRDUM2 have both ends on VSS; signoff's LVS drops them as shorted dummies.
-
 ## Scripts
 
 | file | draws |
 | --- | --- |
-| `layout/procs.tcl` | nothing: sizes, wiring pitches, via, riser, track and label procedures, the MOS pin model, the channel router |
-| `layout/vdba_pair.tcl` | cell `vdba_pair`: pair, dummies, gate straps, guard ring |
-| `layout/vdba.tcl` | cell `vdba`: rows, resistor array, channels, corridor, port labels; sources the other two and writes all cells |
+| `layout/procs.tcl` | nothing: sizes, wiring pitches, via, riser, track, tap and label procedures, the MOS pin model, stacking, the channel router |
+| `layout/vdba_pair.tcl` | cell `vdba_pair`: pair, dummies, gate straps, body strip, deep n-well and its ring, guard ring |
+| `layout/vdba.tcl` | cell `vdba`: rows, resistor array, MiM capacitor, channels, corridor, port labels; sources the other two and writes all cells |
 | `layout/layout.mk` | the rule of `make layout` |
 
 ## Generator cells
 
-Magic names a generator cell by a short hash of its parameter values, and two different sets
-can hash to the same name. With the present sizes two nfets do (W = 4 um in one finger and
-W = 8 um in two), and `make layout` prints
+Magic names a generator cell by a short hash of its parameter values, and two different sets can
+hash to the same name. `make_gencell` in `layout/procs.tcl` works the name out first and, on a
+collision, adds a parameter `salt`, which the generator ignores, so that the second set is drawn
+in a cell of another name with its own geometry. `make layout` then prints
 
-    vdba: Magic's hash names two parameter sets sky130_fd_pr__nfet_01v8_VLF24J, so the second is drawn under a salted name
+    vdba: Magic's hash names two parameter sets NAME, so the second is drawn under a salted name
 
-`make_gencell` in `layout/procs.tcl` then adds a parameter `salt`, which the generator ignores,
-so the second set is drawn in a cell of another name with its own geometry. The message is
-harmless. Without the retry, Magic would draw the second device into the first one's cell, and
-LVS would find the wrong width.
+and the message is harmless. With the present sizes no two sets collide. Without the retry,
+Magic would draw the second device into the first one's cell, and LVS would find the wrong size.
 
 ## Build and check
 
-    make layout
+    make netlist layout
 
-writes `build/gds/vdba.gds` and `build/mag/*.mag` (log in `build/mag/vdba.log`) in about a
-second. You check the guard ring with
+writes `build/gds/vdba.gds` and `build/mag/*.mag` (log in `build/mag/vdba.log`) in a few seconds.
+You check the guard ring with `make check-guard`, which runs
 
     $PYTHON_EXE rules/guard_ring.py build/gds/vdba.gds --top vdba
 
+and DRC, LVS, extraction and the planted faults with `signoff run signoff/vdba.toml`.
+
 ## Ports
 
-All seven are labelled in the top cell, with `port make`, on a met2 corridor line of their net.
+All seven are labelled in the top cell with `port make`, on met2.
 
-| port | direction |
-| --- | --- |
-| VP, VN | pair gates |
-| Z | output current |
-| BN, BP | bias lines of the reference |
-| VDD, VSS | supplies; only VSS taps the substrate |
+| port | where | direction |
+| --- | --- | --- |
+| VP, VN | corridor line | pair gates |
+| Z | corridor line | output current |
+| BN | corridor line | nfet bias line of the reference |
+| BP | left end of its upper track | pfet bias line of the reference |
+| VDD | left end of its upper track | supply |
+| VSS | corridor line | ground, the only net that taps the substrate |
 
 ## Results
 
-From `signoff run signoff/vdba.toml` at commit f923a4c, whose drc item runs Magic's full rules and the kit's KLayout deck, and from `make check-guard`:
+| item | value | printed by |
+| --- | --- | --- |
+| bbox | (0.000, -10.100) to (140.670, 52.170) um, 140.7 x 62.3 um, 8760 um2 | `make layout` |
+| tracks | 10 tracks below the band (no net split), 14 above (no net split) | `make layout` |
+| area | vdba.area_um2=8745.3 | `signoff run signoff/vdba.toml -v` |
+| DRC | pass vdba: no violation | `signoff run signoff/vdba.toml -v` |
+| LVS | pass vdba: 65 devices and 7 ports match | `signoff run signoff/vdba.toml -v` |
+| PEX | pass vdba: 989.8 fF and 0 resistors of wiring | `signoff run signoff/vdba.toml -v` |
+| faults | PASS, 3 of 3 items passed | `signoff run signoff/vdba.toml -v` |
+| guard ring | guard ring: PASS (8 pair gates inside a closed VSS ring), each gate 11.375 or 11.655 um from ring 6 | `make check-guard` |
 
-| item | value |
+The drc item runs Magic's full rules and the kit's KLayout deck. The faults item planted each bug
+in a copy and saw it caught:
+
+| fault | caught by |
 | --- | --- |
-| bbox | (0, -10.10) to (88.44, 43.99) um, 88.4 x 54.1 um |
-| area (signoff) | 4776 um2 |
-| DRC | no violation |
-| LVS | 35 devices and 21 nets match uniquely in netgen's report, after parallel devices are merged, 7 ports, no property errors |
-| guard ring | PASS, 8 pair gates inside a closed VSS ring |
+| `pair_w_halved` | spec:k: 1.29074 (at least 1.5, at most 1.675) at ff_hot |
+| `guard_ring_deleted` | the command exited with 2 and printed 'guard ring: FAIL' |
+| `startup_disabled` | spec:startup_supply: 0.0001676 uA (at least 60, at most 220) at ss_cold |
