@@ -9,6 +9,7 @@ set suites [list \
     [list schematic [list tclsh tests/test_schematic.tcl] plain] \
     [list guard_ring [list $python -m pytest -q tests/test_guard_ring.py] pytest] \
     [list derivation [list $python -m pytest -q -s tests/test_derivation.py] pytest] \
+    [list illquad_sympy [list $python -m pytest -q -s tests/test_illquad_sympy.py] pytest] \
 ]
 foreach extra [lsort [glob -nocomplain tests/test_*.tcl]] {
     set name [string range [file rootname [file tail $extra]] 5 end]
@@ -27,9 +28,13 @@ foreach suite $suites {
     puts $output
     set counted 0
     if {$style eq "pytest"} {
-        if {[regexp {(\d+) passed} $output -> count]} {incr passed $count; set counted 1}
-        if {[regexp {(\d+) failed} $output -> count]} {incr failed $count; set counted 1}
-        if {[regexp {(\d+) error} $output -> count]} {incr failed $count; set counted 1}
+        # read pytest's own summary, the last line, so that printed text is not counted
+        set summary [lindex [split [string trim $output] \n] end]
+        if {[regexp {^=*\s*(\d+ (passed|failed|errors?)|no tests ran)} $summary]} {
+            if {[regexp {(\d+) passed} $summary -> count]} {incr passed $count; set counted 1}
+            if {[regexp {(\d+) failed} $summary -> count]} {incr failed $count; set counted 1}
+            if {[regexp {(\d+) errors?} $summary -> count]} {incr failed $count; set counted 1}
+        }
     } else {
         set lines [split [string trim $output] \n]
         if {[regexp {^(\d+) passed, (\d+) failed} [lindex $lines end] -> good bad]} {

@@ -3,13 +3,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches crossings.tcl]
 set cases [file join $root tests cases crossings]
-set passed 0
-set failed 0
 
-proc check {name condition detail} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {incr passed; puts "ok   $name"} else {incr failed; puts "FAIL $name: $detail"}
-}
+source [file join $root tests harness.tcl]
 
 proc read_case {name} {
     set channel [open [file join $::cases $name]]

@@ -6,13 +6,8 @@ set cases [file join $root tests cases loop]
 set work [file join $root build tests loop]
 file delete -force $work
 file mkdir $work
-set passed 0
-set failed 0
 
-proc check {name condition detail} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {incr passed; puts "ok   $name"} else {incr failed; puts "FAIL $name: $detail"}
-}
+source [file join $root tests harness.tcl]
 
 proc read_case {name} {
     set channel [open [file join $::cases $name]]

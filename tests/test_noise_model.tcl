@@ -3,13 +3,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches noise_model.tcl]
 set cases [file join $root tests cases noise_model]
-set passed 0
-set failed 0
 
-proc check {name condition detail} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {incr passed; puts "ok   $name"} else {incr failed; puts "FAIL $name: $detail"}
-}
+source [file join $root tests harness.tcl]
 
 # figures and shares of a shares run at tt, and the pair device's factor of that run
 set op [noise_model::read_figures [file join $cases op_tt.txt]]

@@ -3,13 +3,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches noise_shares.tcl]
 set cases [file join $root tests cases noise_shares]
-set passed 0
-set failed 0
 
-proc check {name condition detail} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {incr passed; puts "ok   $name"} else {incr failed; puts "FAIL $name: $detail"}
-}
+source [file join $root tests harness.tcl]
 
 # known shares: 3 and 4 over 5 give 36 % and 64 %
 set rows [noise_shares [file join $cases three_devices.txt]]

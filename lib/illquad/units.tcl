@@ -1,0 +1,45 @@
+# illquad values with SPICE suffixes
+
+namespace eval illquad::units {
+    variable scale {
+        t 1e12 g 1e9 meg 1e6 k 1e3 "" 1.0 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15
+    }
+}
+
+# raise a bad-input error, which the command turns into exit status 2
+proc illquad::refuse {message} {
+    return -code error -errorcode {ILLQUAD INPUT} $message
+}
+
+# read a number with an optional SPICE suffix
+proc illquad::units::value {text option} {
+    variable scale
+    set text [string trim $text]
+    if {[regexp -nocase {^[+-]?(nan|inf|infinity)$} $text]} {
+        illquad::refuse "$option must be a finite number, got '$text'"
+    }
+    if {![regexp {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([a-zA-Z]*)$} $text -> number suffix]} {
+        illquad::refuse "$option is not a number: '$text'"
+    }
+    set suffix [string tolower $suffix]
+    if {![dict exists $scale $suffix]} {
+        illquad::refuse "$option has an unknown suffix '$suffix' in '$text' (use t g meg k m u n p f)"
+    }
+
+    # overflow shows as an error or as a value beyond any double
+    if {[catch {expr {double($number)*[dict get $scale $suffix]}} result] || abs($result) > 1e300} {
+        illquad::refuse "$option is out of range: '$text'"
+    }
+    return $result
+}
+
+# print a value in engineering notation
+proc illquad::units::show {value unit {digits 5}} {
+    if {$value == 0} {return "0 $unit"}
+    set prefixes {-15 f -12 p -9 n -6 u -3 m 0 "" 3 k 6 M 9 G 12 T}
+    set exponent [expr {int(floor(log10(abs($value))/3.0))*3}]
+    set exponent [expr {max(-15, min(12, $exponent))}]
+    set mantissa [expr {$value/pow(10, $exponent)}]
+    set text [format %.*g $digits $mantissa]
+    return "$text [dict get $prefixes $exponent]$unit"
+}
