@@ -36,8 +36,18 @@ check-guard: build/gds/vdba.gds
 check-schematic: netlist
 	signoff sim signoff/vdba_check.toml loop --schematic --samples 0
 
+# gm/ID tables of the nfet and pfet at every corner, JOBS ngspice runs at a time
+JOBS ?= $(shell nproc)
+LUT_DEVICES = nfet_01v8 pfet_01v8
+LUT_CORNERS = tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
+TABLES = $(foreach device,$(LUT_DEVICES),$(foreach corner,$(LUT_CORNERS),build/tables/$(device)_$(corner).lut))
+.PHONY: tables
+tables: $(TABLES)
+$(TABLES) &: lib/illquad/lut_sweep.tcl
+	bin/illquad lut --jobs $(JOBS)
+
 # project tests
-test:
+test: tables
 	tclsh tests/run.tcl
 
 clean:

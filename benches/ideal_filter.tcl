@@ -51,7 +51,7 @@ proc ideal_filter::read_design {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    if {![json::validate $text] || [catch {json::json2dict $text} design]} {
+    if {[catch {json::validate $text} valid] || !$valid || [catch {json::json2dict $text} design]} {
         error "ideal_filter: $path is not JSON"
     }
     set fields {}

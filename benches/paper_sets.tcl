@@ -111,10 +111,10 @@ proc paper_sets::size {set folder} {
     set channel [open $out]
     set text [read $channel]
     close $channel
-    if {![json::validate $text]} {
+    if {[catch {json::validate $text} valid] || !$valid || [catch {json::json2dict $text} design]} {
         error "paper sets: illquad wrote a file that is not JSON for [dict get $set name]"
     }
-    return [list sized [json::json2dict $text]]
+    return [list sized $design]
 }
 
 # size every set and report, giving {name problems} pairs

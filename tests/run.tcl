@@ -36,7 +36,11 @@ foreach suite $suites {
             if {[regexp {(\d+) errors?} $summary -> count]} {incr failed $count; set counted 1}
         }
     } else {
+        # drop the line that exec adds when a suite exits with a status
         set lines [split [string trim $output] \n]
+        if {[lindex $lines end] eq "child process exited abnormally"} {
+            set lines [lrange $lines 0 end-1]
+        }
         if {[regexp {^(\d+) passed, (\d+) failed} [lindex $lines end] -> good bad]} {
             incr passed $good
             incr failed $bad

@@ -92,7 +92,10 @@ foreach {offset wanted} {0.009 "equal components" -0.009 "equal components" 0.01
 }
 
 puts "-- stability limit over the vdba block's k"
-foreach {q wanted} {20.6 0 21 2} {
+# place the cases 1 % either side of the Q whose K, raised by the block's k, reaches 3
+set limit [expr {1.0/(3.0 - 3.0/[illquad::vdba_block::k_rise])}]
+puts [format "     K reaches 3 at Q %.3f" $limit]
+foreach {q wanted} [list [format %.3f [expr {0.99*$limit}]] 0 [format %.3f [expr {1.01*$limit}]] 2] {
     set gain [format %.6f [expr {20*log10(3.0 - 1.0/$q)}]]
     lassign [illquad [list size --response hp --f0 1meg --q $q --gain-db $gain]] status output errors
     check "hp Q $q exits $wanted" {$status == $wanted} "$status $errors"

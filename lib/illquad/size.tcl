@@ -9,33 +9,11 @@ namespace eval illquad::size {
     variable usage "illquad size --response lp|hp|bp --f0 F --q Q --gain-db G \[--r R | --c C\] \[--gm GM\] \[--out FILE\]"
 }
 
-# read the options into a dict, refusing repeats and leftovers
+# read the options into a dict
 proc illquad::size::read_options {arguments} {
     variable options
     variable required
-    set given {}
-    while {[set status [cmdline::getopt arguments $options name value]] > 0} {
-        if {[dict exists $given $name]} {
-            illquad::refuse "--$name is given twice"
-        }
-        dict set given $name $value
-    }
-    if {$status < 0} {
-        set token [lindex $arguments 0]
-        if {[regexp {Option "(.*)" requires an argument} $value -> name]} {
-            illquad::refuse "--$name needs a value"
-        }
-        illquad::refuse "unknown option $token"
-    }
-    if {[llength $arguments]} {
-        illquad::refuse "unexpected argument '[lindex $arguments 0]'"
-    }
-    foreach name $required {
-        if {![dict exists $given $name]} {
-            illquad::refuse "missing --$name"
-        }
-    }
-    return $given
+    return [illquad::read_options $arguments $options $required]
 }
 
 # check every value and fill in the defaults

@@ -1,5 +1,7 @@
 # illquad values with SPICE suffixes
 
+package require cmdline
+
 namespace eval illquad::units {
     variable scale {
         t 1e12 g 1e9 meg 1e6 k 1e3 "" 1.0 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15
@@ -42,4 +44,31 @@ proc illquad::units::show {value unit {digits 5}} {
     set mantissa [expr {$value/pow(10, $exponent)}]
     set text [format %.*g $digits $mantissa]
     return "$text [dict get $prefixes $exponent]$unit"
+}
+
+# read the options into a dict, refusing repeats and leftovers
+proc illquad::read_options {arguments options required} {
+    set given {}
+    while {[set status [cmdline::getopt arguments $options name value]] > 0} {
+        if {[dict exists $given $name]} {
+            illquad::refuse "--$name is given twice"
+        }
+        dict set given $name $value
+    }
+    if {$status < 0} {
+        set token [lindex $arguments 0]
+        if {[regexp {Option "(.*)" requires an argument} $value -> name]} {
+            illquad::refuse "--$name needs a value"
+        }
+        illquad::refuse "unknown option $token"
+    }
+    if {[llength $arguments]} {
+        illquad::refuse "unexpected argument '[lindex $arguments 0]'"
+    }
+    foreach name $required {
+        if {![dict exists $given $name]} {
+            illquad::refuse "missing --$name"
+        }
+    }
+    return $given
 }

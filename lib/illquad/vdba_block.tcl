@@ -4,9 +4,9 @@
 # (the Results table of the vdba datasheet). illquad takes its default gm from here, and the
 # rise of k from tt to its greatest corner as the spread that a design must survive.
 namespace eval illquad::vdba_block {
-    variable gm 260.8e-6
-    variable k_tt 1.587
-    variable k_greatest 1.613
+    variable gm 258.4e-6
+    variable k_tt 1.572
+    variable k_greatest 1.601
     variable k_greatest_corner ss_cold
 }
 

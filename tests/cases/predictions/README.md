@@ -1,0 +1,12 @@
+# Cases of the prediction check
+
+`tests/test_predictions.tcl` reads these files.
+
+| File | What it is |
+|---|---|
+| `gm_bench.txt` | the output of `signoff sim signoff/vdba.toml gm --schematic` on the hand-sized block of attempt 5 |
+| `exact.json` | predictions in the format of `bin/illquad vdba --out`, with the figures of `gm_bench.txt` copied in, so every error is zero |
+| `garbled_bench.txt` | `gm_bench.txt` with k at tt as `abc` |
+| `missing_bench.txt` | `gm_bench.txt` without its ss_hot line |
+| `missing_corner.json` | `exact.json` without its ff_hot corner |
+| `not_json.json` | JSON cut off before its closing brace |
