@@ -79,7 +79,7 @@ First review
      - The transconductor's noise was estimated at 23 nV/rtHz, and the probes give 32 nV/rtHz to 77 nV/rtHz.
      - serious
      - The output topology is a design study with recorded attempts.
-     - The gm bench's ``noise_nv`` at every corner, and the device shares at tt 27 C and 125 C of each attempt in ``doc/vdba_noise_study.md``. The folded cascode of attempts 1 to 4 reached 27.3 to 39.3 nV/rtHz after extraction at best. Attempt 5, the follower-held mirror, gives 16.1 to 23.6 nV/rtHz after extraction (``signoff run signoff/vdba.toml``), and the row of 26 nV/rtHz is met at every corner. The plan's budget of 20 nV/rtHz is missed at ss_hot and stays on the pending list.
+     - The gm bench's ``noise_nv`` at every corner, and the device shares at tt 27 C and 125 C of each attempt in ``doc/vdba_noise_study.md``. The folded cascode of attempts 1 to 4 reached 27.3 to 39.3 nV/rtHz after extraction at best. Attempt 5, the follower-held mirror, gives 16.1 to 23.6 nV/rtHz after extraction with its hand sizes and 16.4 to 23.9 nV/rtHz with the sizes that illquad writes (``signoff run signoff/vdba.toml``), and the row of 26 nV/rtHz is met at every corner. The plan's budget of 20 nV/rtHz is missed at the three 125 C corners and stays on the pending list.
    * - 14
      - The signed benches probed inner devices, which the extracted netlist renumbers.
      - serious

@@ -11,24 +11,6 @@ file mkdir $work
 
 source [file join $root tests harness.tcl]
 
-# run the command, giving status, stdout and stderr
-proc illquad {arguments} {
-    set output_file [file join $::work stdout.txt]
-    set error_file [file join $::work stderr.txt]
-    set status [catch {exec tclsh [file join $::root bin illquad] {*}$arguments > $output_file 2> $error_file} problem options]
-    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } elseif {$status} {
-        set status -1
-    }
-    set texts {}
-    foreach path [list $output_file $error_file] {
-        set channel [open $path]
-        lappend texts [string trim [read $channel]]
-        close $channel
-    }
-    return [list $status {*}$texts]
-}
 
 proc read_json {path} {
     set channel [open $path]

@@ -551,23 +551,7 @@ proc illquad::lut::finish {pipe job directory started} {
 # illquad lut: read the options and build the tables
 proc illquad::lut::run {arguments} {
     variable folder
-    set options {jobs.arg out.arg device.arg corner.arg}
-    set given {}
-    while {[set status [cmdline::getopt arguments $options name value]] > 0} {
-        if {[dict exists $given $name]} {
-            illquad::refuse "--$name is given twice"
-        }
-        dict set given $name $value
-    }
-    if {$status < 0} {
-        if {[regexp {Option "(.*)" requires an argument} $value -> name]} {
-            illquad::refuse "--$name needs a value"
-        }
-        illquad::refuse "unknown option [lindex $arguments 0]"
-    }
-    if {[llength $arguments]} {
-        illquad::refuse "unexpected argument '[lindex $arguments 0]'"
-    }
+    set given [illquad::read_options $arguments {jobs.arg out.arg device.arg corner.arg} {}]
     set jobs [expr {[dict exists $given jobs] ? [dict get $given jobs] : [processors]}]
     if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 256} {
         illquad::refuse "--jobs must be a whole number from 1 to 256, got '$jobs'"

@@ -154,17 +154,7 @@ proc illquad::size::write_json {out asked design} {
         gm [number [dict get $asked gm]] \
         predicted [json::write object f0 [number [dict get $predicted f0]] \
             q [number [dict get $predicted q]] gain_db [number [dict get $predicted gain_db]]]]
-    set temporary $out.[pid].tmp
-    if {[catch {
-        set channel [open $temporary w]
-        puts $channel $text
-        close $channel
-        file rename -force $temporary $out
-    } problem]} {
-        catch {close $channel}
-        file delete -force $temporary
-        illquad::refuse "cannot write $out: $problem"
-    }
+    illquad::write_whole $out "$text\n"
 }
 
 # number for JSON

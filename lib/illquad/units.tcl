@@ -72,3 +72,18 @@ proc illquad::read_options {arguments options required} {
     }
     return $given
 }
+
+# write a file whole: beside its target first, then renamed over it
+proc illquad::write_whole {out text} {
+    set temporary $out.[pid].tmp
+    if {[catch {
+        set channel [open $temporary w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $temporary $out
+    } problem]} {
+        catch {close $channel}
+        file delete -force $temporary
+        illquad::refuse "cannot write $out: $problem"
+    }
+}

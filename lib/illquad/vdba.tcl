@@ -297,18 +297,23 @@ proc illquad::vdba::size {targets} {
     return $sizes
 }
 
-# R_B that sets a reference current, from the two units' gate voltages
-proc illquad::vdba::reference_resistance {corner current} {
+# gate voltages of the reference's unit and its wide device at a current and R_B drop
+proc illquad::vdba::reference_gates {corner current drop} {
     variable fixed
     set nfet sky130_fd_pr__nfet_01v8
     set length [dict get $fixed ref_unit_length]
     set width [dict get $fixed ref_unit_width]
     set ratio [dict get $fixed ref_ratio]
     set vgs1 [vgs_for $nfet $corner $length [expr {$current/$width}] 0.6 0 [finger $width 1]]
+    set vgs2 [vgs_for $nfet $corner $length [expr {$current/($ratio*$width)}] 0.5 [grid $drop 0 0.6] [finger [expr {$ratio*$width}] 1]]
+    return [list $vgs1 $vgs2]
+}
+
+# R_B that sets a reference current, from the two units' gate voltages
+proc illquad::vdba::reference_resistance {corner current} {
     set rb 1e4
     for {set pass 0} {$pass < 20} {incr pass} {
-        set drop [expr {$current*$rb}]
-        set vgs2 [vgs_for $nfet $corner $length [expr {$current/($ratio*$width)}] 0.5 [grid $drop 0 0.6] [finger [expr {$ratio*$width}] 1]]
+        lassign [reference_gates $corner $current [expr {$current*$rb}]] vgs1 vgs2
         set rb [expr {($vgs1 - $vgs2)/$current}]
         if {$rb <= 0} {
             illquad::refuse "the reference has no positive R_B at [format %.3g $current] A"
@@ -319,18 +324,12 @@ proc illquad::vdba::reference_resistance {corner current} {
 
 # reference current of a drawn R_B at a corner, by bisection on log current
 proc illquad::vdba::reference_current {corner rb} {
-    variable fixed
-    set nfet sky130_fd_pr__nfet_01v8
-    set length [dict get $fixed ref_unit_length]
-    set width [dict get $fixed ref_unit_width]
-    set ratio [dict get $fixed ref_ratio]
     set low 1e-8
     set high 1e-4
     for {set step 0} {$step < 36} {incr step} {
         set current [expr {sqrt($low*$high)}]
         set drop [expr {$current*$rb}]
-        set vgs1 [vgs_for $nfet $corner $length [expr {$current/$width}] 0.6 0 [finger $width 1]]
-        set vgs2 [vgs_for $nfet $corner $length [expr {$current/($ratio*$width)}] 0.5 [grid $drop 0 0.6] [finger [expr {$ratio*$width}] 1]]
+        lassign [reference_gates $corner $current $drop] vgs1 vgs2
         if {$vgs1 - $vgs2 > $drop} {set low $current} else {set high $current}
     }
     return [expr {sqrt($low*$high)}]
@@ -635,7 +634,7 @@ proc illquad::vdba::run {arguments} {
         }
         set fields {}
         dict for {name value} $sizes {lappend fields $name [format %.8g $value]}
-        write_file $out [json::write object illquad [json::write string vdba] \
+        illquad::write_whole $out [json::write object illquad [json::write string vdba] \
             sizes [json::write object {*}$fields] predictions [json::write object {*}$corners]]
     }
     puts [report $asked $sizes $predictions]
@@ -654,22 +653,7 @@ proc illquad::vdba::run_params {arguments} {
         if {$option eq "out"} continue
         list --$option $value
     }]]]
-    write_file $out [params_text $sizes $command $asked]
+    illquad::write_whole $out [params_text $sizes $command $asked]
     puts [report $asked $sizes $predictions]
     puts "\nwrote $out"
-}
-
-# write a file beside its target and rename it over
-proc illquad::vdba::write_file {out text} {
-    set temporary $out.[pid].tmp
-    if {[catch {
-        set channel [open $temporary w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $temporary $out
-    } problem]} {
-        catch {close $channel}
-        file delete -force $temporary
-        illquad::refuse "cannot write $out: $problem"
-    }
 }

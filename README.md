@@ -1,6 +1,6 @@
 # illquad
 
-illquad sizes a continuous-time biquad built around one voltage differencing buffered amplifier (VDBA) and its constant-gm bias, and carries the SKY130 blocks that prove the sizing after extraction, over corners and mismatch. The filter topology is that of the reference paper, Single VDBA based Multifunction Filter (section 2). The first block is `vdba`, the transconductor with its constant-gm reference (see [doc/vdba.md](doc/vdba.md)). The sizing tool `bin/illquad` returns the filter's passives, K and gm, sweeps gm/ID tables of the kit's nfet and pfet at every corner, and sizes the vdba block from them and writes its `xschem/vdba.params` (see [doc/sizing.md](doc/sizing.md)). The low-pass biquad `biquad_lp` and its TIA are not built yet. The paper's equations are derived again by a sympy test, and the entries that disagree are listed in [doc/errata.md](doc/errata.md).
+illquad sizes a continuous-time biquad built around one voltage differencing buffered amplifier (VDBA) and its constant-gm bias, and carries the SKY130 blocks that prove the sizing after extraction, over corners and mismatch. The filter topology is that of the reference paper, Single VDBA based Multifunction Filter (section 2). The first block is `vdba`, the transconductor with its constant-gm reference (see its datasheet, [vdba: transconductor and constant-gm reference](doc/vdba.md)). The sizing tool `bin/illquad` returns the filter's passives, K and gm, sweeps gm/ID tables of the kit's nfet and pfet at every corner, and sizes the vdba block from them and writes its `xschem/vdba.params` (see [Sizing the vdba block from gm/ID tables](doc/sizing.md)). The low-pass biquad `biquad_lp` and its TIA are not built yet. The paper's equations are derived again by a sympy test, and the entries that disagree are listed in [Errata of the reference paper](doc/errata.md).
 
 ## Commands
 
@@ -13,7 +13,7 @@ Other targets are `make tables` (the gm/ID tables under build/tables, `JOBS=N` n
 
 ## Sizing a filter
 
-To size the vdba block itself, see [doc/sizing.md](doc/sizing.md): `bin/illquad vdba` prints its sizes and predicted figures at every corner, and `bin/illquad params` writes `xschem/vdba.params`.
+To size the vdba block itself, see [Sizing the vdba block from gm/ID tables](doc/sizing.md): `bin/illquad vdba` prints its sizes and predicted figures at every corner, and `bin/illquad params` writes `xschem/vdba.params`.
 
 
 You give `bin/illquad size` the response (`lp`, `hp` or `bp`), f0, Q and the gain in dB (the passband gain of LP and HP, the gain at f0 of BP), and it returns every component with its name in Table 2 of the paper, K, gm and the f0, Q and gain that the values give. Values take SPICE suffixes (10k, 10p, 1.59meg, 119u).
@@ -28,7 +28,7 @@ You give `bin/illquad size` the response (`lp`, `hp` or `bp`), f0, Q and the gai
 | `--gm` | transconductance of the VDBA (S) | the vdba block's Gm at tt after extraction, 258.4 uS, from `lib/illquad/vdba_block.tcl` |
 | `--out` | JSON file of the same figures, written through tcllib's `json::write` | none |
 
-Where the gain is within 0.01 dB of the equal-component gain of the asked Q (Table 4 of the paper, as corrected in [doc/errata.md](doc/errata.md)), you get the equal-component set. Otherwise illquad solves one ratio so that f0, Q and the gain are all met: C4/C3 with R1 = R2 for LP, R3/R4 with C1 = C2 for HP, and R1/R3 with R3 = R4 and C2 = C3 for BP, where K is also free. Where `--r` is given with a ratio, it is R1 = R2 (LP) or R3 (HP and BP); `--c` is C3 (LP) or both capacitors (HP and BP). illquad refuses a design whose K, raised by the vdba block's rise of k from tt to its greatest corner (+1.84 % at ss_cold), reaches the limit where the filter loses its damping (3 for equal-component LP and HP, 5 for BP). Bad input gets a one-line message on stderr and exit status 2, and nothing is written. An existing `--out` file is replaced whole, through a temporary file beside it.
+Where the gain is within 0.01 dB of the equal-component gain of the asked Q (Table 4 of the paper, as corrected in [Errata of the reference paper](doc/errata.md)), you get the equal-component set. Otherwise illquad solves one ratio so that f0, Q and the gain are all met: C4/C3 with R1 = R2 for LP, R3/R4 with C1 = C2 for HP, and R1/R3 with R3 = R4 and C2 = C3 for BP, where K is also free. Where `--r` is given with a ratio, it is R1 = R2 (LP) or R3 (HP and BP); `--c` is C3 (LP) or both capacitors (HP and BP). illquad refuses a design whose K, raised by the vdba block's rise of k from tt to its greatest corner (+1.84 % at ss_cold), reaches the limit where the filter loses its damping (3 for equal-component LP and HP, 5 for BP). Bad input gets a one-line message on stderr and exit status 2, and nothing is written. An existing `--out` file is replaced whole, through a temporary file beside it.
 
 This run sizes the low-pass filter of the statement of work:
 

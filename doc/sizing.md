@@ -1,6 +1,6 @@
 # Sizing the vdba block from gm/ID tables
 
-illquad sizes the transconductor and the constant-gm reference of the `vdba` block (see [vdba.md](vdba.md)) from gm/ID tables that ngspice sweeps at the seven corners of the vdba specification. It returns every device's W, L and fingers and every resistor's unit count, predicts the block's figures at every corner, and writes `xschem/vdba.params`, which the schematics and the layout read. The topology is that of attempt 5 of the noise study: an nfet pair degenerated into one tail, a pfet mirror held by an nfet source follower, and a beta-multiplier reference.
+illquad sizes the transconductor and the constant-gm reference of the `vdba` block (see the datasheet [vdba: transconductor and constant-gm reference](vdba.md)) from gm/ID tables that ngspice sweeps at the seven corners of the vdba specification. It returns every device's W, L and fingers and every resistor's unit count, predicts the block's figures at every corner, and writes `xschem/vdba.params`, which the schematics and the layout read. The topology is that of attempt 5 of the noise study: an nfet pair degenerated into one tail, a pfet mirror held by an nfet source follower, and a beta-multiplier reference.
 
 ## Commands
 
@@ -112,7 +112,7 @@ For the design's own targets illquad gives:
 | follower sink W | 16 | 16 |
 | R5 | 3 units | 3 units |
 
-`xschem/vdba.params` is the file that `bin/illquad params` writes, and `make test` fails if they differ. On it, `signoff run signoff/vdba.toml` ends in SIGNOFF PASS and meets every row that the hand-sized block met (figures in [vdba.md](vdba.md)).
+`xschem/vdba.params` is the file that `bin/illquad params` writes, and `make test` fails if they differ. On it, `signoff run signoff/vdba.toml` ends in SIGNOFF PASS and meets every row that the hand-sized block met (figures in the datasheet, section Results).
 
 ## Predictions against the gm bench
 
@@ -153,5 +153,5 @@ Each of these is refused with one line on stderr and exit status 2, and nothing 
 
 ## Not built
 
-- Gm from the noise and supply budgets of the plan: you give Gm with `--gm`, and the supply budget only refuses a design. With the resistor unit fixed, K = Gm·R5 of whole units leaves one Gm in reach: R5 of 2 units needs 390.9 uS, out of reach with one degeneration unit a side, and 4 units needs 195.4 uS, whose pair fingers would be 4.5 um, under the tables' 8 um. Choosing Gm from the budgets needs the resistor unit and every width to scale with Gm, as in Supply and Gm of [vdba.md](vdba.md); that is not built. The plan's stretch budgets (20 nV/√Hz and 150 uA) cannot both be met by this topology at any Gm.
+- Gm from the noise and supply budgets of the plan: you give Gm with `--gm`, and the supply budget only refuses a design. With the resistor unit fixed, K = Gm·R5 of whole units leaves one Gm in reach: R5 of 2 units needs 390.9 uS, out of reach with one degeneration unit a side, and 4 units needs 195.4 uS, whose pair fingers would be 4.5 um, under the tables' 8 um. Choosing Gm from the budgets needs the resistor unit and every width to scale with Gm, as in the datasheet's section Supply and Gm; that is not built. The plan's stretch budgets (20 nV/√Hz and 150 uA) cannot both be met by this topology at any Gm.
 - The TIA, the buffer of the filter, is sized when it is built (`illquad:device_sizing` on `signoff/pending`).

@@ -26,7 +26,7 @@ The tail's gate is fed from BN through 24 resistor units and a 20 µm × 20 µm 
 
 The reference is a beta multiplier of nfet_01v8 units (W = 8 µm, L = 2 µm, ratio 4) with R_B of eleven resistor units, mirrored by pfets of W = 8 µm, L = 4 µm. It sets gm of its unit to 2(1 − 1/√4)/R_B, so the pair's gm follows 1/R_B over the corners, and R_B, Rd and R5 are of the same resistor. The BN diode (W = 8 µm, L = 1 µm) has the tail's length, and the tail carries 60 of its units. A diode-connected nfet (MS1) from BP to the unit's gate starts the reference. While the multiplier carries no current, BP sits one pfet threshold below VDD and nr near VSS, so the diode conducts and pulls both lines into the live state. Once started, it carries under 1 nA at every corner (check deck on the schematic).
 
-Every device size and resistor count is in `xschem/vdba.params`, which the schematics and the layout both read. `bin/illquad params` writes it from the gm/ID tables for the design's own targets (see [doc/sizing.md](sizing.md)); it replaced the hand-written sizes of attempt 5 of the noise study, which had a pair of W = 18 µm and a follower of W = 20 µm. The resistor unit is res_high_po, 1.41 µm by 7.6 µm (2.03 kΩ at tt). It replaced a unit of 0.69 µm by 3.2 µm of the same value, whose mismatch gave k a sigma of 0.034 in 40 samples after extraction and one sample of 300 below 1.50.
+Every device size and resistor count is in `xschem/vdba.params`, which the schematics and the layout both read. `bin/illquad params` writes it from the gm/ID tables for the design's own targets (see [Sizing the vdba block from gm/ID tables](sizing.md)); it replaced the hand-written sizes of attempt 5 of the noise study, which had a pair of W = 18 µm and a follower of W = 20 µm. The resistor unit is res_high_po, 1.41 µm by 7.6 µm (2.03 kΩ at tt). It replaced a unit of 0.69 µm by 3.2 µm of the same value, whose mismatch gave k a sigma of 0.034 in 40 samples after extraction and one sample of 300 below 1.50.
 
 | Resistor | Units | Value at tt |
 |---|---|---|

@@ -79,7 +79,7 @@ Attempt 1 meets k, THD, supply and phase on the schematic and misses the noise r
 
 ## How the attempts are run
 
-Each attempt is a folder `study/attemptN/` with its `vdba.params`, its `vdba_gm.cell.tcl`, its check deck and its shares deck. An attempt takes the files of the attempt that its file `base` names first, and then its own, as its README says. Attempt 5 is the design of the project itself, and attempt 3, which was laid out before it, keeps all its files in `study/attempt3/`. You run one with
+Each attempt is a folder `study/attemptN/` with its `vdba.params`, its `vdba_gm.cell.tcl`, its check deck and its shares deck. An attempt takes the files of the attempt that its file `base` names first, and then its own, as its README says. Attempt 5 keeps its hand-written sizes in `study/attempt5/`, and the project lays out attempt 5 as illquad sized it from its gm/ID tables (pair W = 17 µm, follower W = 21 µm, see Sizing the vdba block from gm/ID tables); attempt 3, which was laid out before it, keeps all its files in `study/attempt3/`. You run one with
 
     bash study/run_attempt.sh N
 
@@ -353,4 +353,4 @@ The share of one degeneration half is checked against a hand figure in `tests/te
 
 ## Where the study stands
 
-Attempt 5, the follower-held mirror, meets the noise row of 26 nV/√Hz after extraction at every corner (23.6 nV/√Hz at ss_hot) and at the crossings, so the row is off the pending list and no out_of_reach is asked for. The budget of 20 nV/√Hz, a stretch row, is missed by up to 18 % at 125 C, and the floor above shows what would be left to try. The folded cascode of attempts 1 to 4 missed the row by 52 %, and its saved attempts still run with `bash study/run_attempt.sh N`.
+Attempt 5, the follower-held mirror, meets the noise row of 26 nV/√Hz after extraction at every corner (23.6 nV/√Hz at ss_hot with its hand sizes, 23.9 nV/√Hz with illquad's, in the datasheet's Results) and at the crossings, so the row is off the pending list and no out_of_reach is asked for. The budget of 20 nV/√Hz, a stretch row, is missed by up to 18 % at 125 C, and the floor above shows what would be left to try. The folded cascode of attempts 1 to 4 missed the row by 52 %, and its saved attempts still run with `bash study/run_attempt.sh N`.

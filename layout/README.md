@@ -40,7 +40,7 @@ that both channels carry has a vertical met2 line there, and so does a net that 
 (see below). Most port labels sit on these lines.
 
 A device wider than 10 um a finger is drawn in more fingers (XMP1 and XMP2 in 16 of 10 um, XMF
-in 2 of 10 um), and netgen merges them again. XCF is drawn in one 20 um finger, which makes it
+in 3 of 7 um), and netgen merges them again. XCF is drawn in one 20 um finger, which makes it
 square. Finger widths and lengths are rounded to 10 nm, well inside LVS's 1%.
 
 ## Pair cell
@@ -162,20 +162,20 @@ All seven are labelled in the top cell with `port make`, on met2.
 
 | item | value | printed by |
 | --- | --- | --- |
-| bbox | (0.000, -10.100) to (140.670, 52.170) um, 140.7 x 62.3 um, 8760 um2 | `make layout` |
-| tracks | 10 tracks below the band (no net split), 14 above (no net split) | `make layout` |
-| area | vdba.area_um2=8745.3 | `signoff run signoff/vdba.toml -v` |
+| bbox | (0.000, -10.100) to (140.670, 51.630) um, 140.7 x 61.7 um, 8684 um2 | `make layout` |
+| tracks | 10 tracks below the band (no net split), 15 above (no net split) | `make layout` |
+| area | vdba.area_um2=8669.3 | `signoff run signoff/vdba.toml -v` |
 | DRC | pass vdba: no violation | `signoff run signoff/vdba.toml -v` |
 | LVS | pass vdba: 65 devices and 7 ports match | `signoff run signoff/vdba.toml -v` |
-| PEX | pass vdba: 989.8 fF and 0 resistors of wiring | `signoff run signoff/vdba.toml -v` |
+| PEX | pass vdba: 984 fF and 0 resistors of wiring | `signoff run signoff/vdba.toml -v` |
 | faults | PASS, 3 of 3 items passed | `signoff run signoff/vdba.toml -v` |
-| guard ring | guard ring: PASS (8 pair gates inside a closed VSS ring), each gate 11.375 or 11.655 um from ring 6 | `make check-guard` |
+| guard ring | guard ring: PASS (8 pair gates inside a closed VSS ring), each gate 11.155 um from ring 6 | `make check-guard` |
 
 The drc item runs Magic's full rules and the kit's KLayout deck. The faults item planted each bug
 in a copy and saw it caught:
 
 | fault | caught by |
 | --- | --- |
-| `pair_w_halved` | spec:k: 1.29074 (at least 1.5, at most 1.675) at ff_hot |
+| `pair_w_halved` | spec:k: 1.26732 (at least 1.5, at most 1.675) at ff_hot |
 | `guard_ring_deleted` | the command exited with 2 and printed 'guard ring: FAIL' |
-| `startup_disabled` | spec:startup_supply: 0.0001676 uA (at least 60, at most 220) at ss_cold |
+| `startup_disabled` | spec:startup_supply: 0.000163293 uA (at least 60, at most 220) at ss_cold |
