@@ -18,7 +18,7 @@ First review
    * - 1
      - A folded branch biased at 20 uA cuts off on a signal peak of 24 uA, and THD jumps.
      - serious
-     - The follower-held mirror of the vdba block has no folded branch. Each pair half carries 34 uA at tt, and over the 0.4 Vpp swing of the check deck no pair half falls below half its bias (12.4 uA of 24.8 uA at ss_cold, the lowest ratio).
+     - The follower-held mirror of the vdba block has no folded branch. Each pair half carries 34 uA at tt, and over the 0.4 Vpp swing of the check deck no pair half falls below half its bias (12.5 uA of 24.8 uA at ss_cold, the lowest ratio, with the sizes that illquad writes).
      - The check deck (``signoff sim signoff/vdba_check.toml check --schematic``) prints the least current of every branch over the 0.4 Vpp swing at every corner, and its ratio to the bias.
    * - 2
      - The pair sources sit 0.3 V to 0.5 V above VSS, so gmbs lowers Gm by 10 % to 20 %.
@@ -89,7 +89,7 @@ First review
      - At gm/ID 5 to 9 the pair sources fall to 0.09 V to 0.17 V at ss -40 C.
      - serious
      - The pair runs near gm/ID 11 at tt, set by its own headroom, in a deep n-well with its bodies on the tail node, and its sinks are one common tail below the degeneration.
-     - The check deck's least pair source voltage at ss_cold with VP 0.2 V below the core level (0.285 V), the tail's least voltage (0.229 V at ss_cold, 0.174 V at ff_hot) and Vds margin (83 mV at ff_hot), and the pair's least Vds margin (30 mV at ff_hot), from ``signoff sim signoff/vdba_check.toml check --schematic``.
+     - The check deck's least pair source voltage at ss_cold with VP 0.2 V below the core level (0.281 V), the tail's least voltage (0.225 V at ss_cold, 0.168 V at ff_hot) and Vds margin (77 mV at ff_hot), and the pair's least Vds margin (32 mV at ff_hot), from ``signoff sim signoff/vdba_check.toml check --schematic --samples 0`` on the sizes that illquad writes.
    * - 16
      - A row out of reach could never stand at a release.
      - moderate
@@ -160,7 +160,7 @@ Review of the follower-held mirror
      - At the pair's moderate inversion the halved-W fault lowers K by about a tenth, so Q = 1/(3 - K) can stay at 0.64 or above at a slow corner.
      - moderate
      - The design is not weakened for the fault. spec:k of vdba catches it, and every corner where Q stays at 0.64 or above is listed on ``signoff/pending``.
-     - The fault ``pair_w_halved`` of ``signoff/vdba.toml``, with k of the fault at every corner in ``doc/vdba.md`` and the corners on the pending list as ``illquad:miss:pair_w_halved_q``.
+     - The fault ``pair_w_halved`` of ``signoff/vdba.toml``, with k of the fault at every corner in ``doc/vdba.md``. With the sizes that illquad writes the fault gives Q = 0.577 to 0.629, below 0.64 at every corner (the fault run of ``signoff run signoff/vdba.toml``), so no corner is listed as ``illquad:miss:pair_w_halved_q``.
    * - 23
      - The TIA's noise line needs about 47 uA in its first stage, while its supply line is 30 uA.
      - serious

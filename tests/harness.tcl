@@ -27,3 +27,16 @@ proc illquad {arguments} {
     }
     return [list $status {*}$texts]
 }
+
+# text of a file
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# text of a file of the test's cases folder
+proc read_case {name} {
+    return [read_text [file join $::cases $name]]
+}

@@ -6,13 +6,6 @@ set cases [file join $root tests cases crossings]
 
 source [file join $root tests harness.tcl]
 
-proc read_case {name} {
-    set channel [open [file join $::cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # open rows of one block only
 set open [crossings::open_rows [file join $cases pending.txt] vdba]
 check "open rows of vdba" {[lsort $open] eq {noise thd_budget}} $open

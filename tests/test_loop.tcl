@@ -9,13 +9,6 @@ file mkdir $work
 
 source [file join $root tests harness.tcl]
 
-proc read_case {name} {
-    set channel [open [file join $::cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # points of T = a/((1 + jf/p1)(1 + jf/p2)) on a log grid
 proc two_pole {gain first second} {
     set points {}

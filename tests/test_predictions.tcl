@@ -5,13 +5,6 @@ source [file join $root benches predictions.tcl]
 source [file join $root tests harness.tcl]
 set cases [file join $root tests cases predictions]
 
-proc read_case {name} {
-    set channel [open [file join $::cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 puts "-- readers"
 set bench [predictions::read_bench [read_case gm_bench.txt]]
 check "bench figures of seven corners" {[dict size $bench] == 7 && [dict get $bench tt k] == 1.5899} [dict get $bench tt]

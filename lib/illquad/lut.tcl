@@ -1,7 +1,5 @@
 # illquad gm/ID tables: build and lookup
 
-package require cmdline
-
 namespace eval illquad::lut {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable folder [file join $root build tables]
@@ -322,9 +320,9 @@ proc illquad::lut::saturated {curves finger length vds b_low b_high b_weight fin
 # Vds of the bracket, ID/gds (the Early voltage plus Vds - Vdsat) is linear in
 # Vds, so gds/ID is harmonic there. At L 1 um, W 8 um, Vsb 0.1 V, gm/ID 8, 11
 # and 15, Vds 0.25 to 1.05 V, nfet and pfet at tt and ss_hot, harmonic missed
-# by 3.4 % at most where geometric missed by up to 19 %; at gm/ID 8 and Vds
-# 0.25 V, below saturation at 0.2 V, harmonic missed by 18 %, so geometric
-# stays there.
+# by 4.7 % at most (gm/ID 11, Vds 0.25 V, nfet at ss_hot) where geometric
+# missed by up to 19 %; at gm/ID 8 and Vds 0.25 V, below saturation at
+# 0.2 V, harmonic missed by 18 %, so geometric stays there.
 #
 # Between the grid's lengths each column is a power of L (linear in log L of
 # log value) where both neighbours are above zero, and linear in log L
@@ -458,6 +456,7 @@ proc illquad::lut::build {out jobs devices corners} {
             set run(left,$device,$corner) [expr {[llength $lengths]*[llength $widths]}]
         }
     }
+    # check the kit's model files before any run
     foreach corner $corners {
         illquad::lut::sweep::models [lindex [dict get $illquad::lut::sweep::corners $corner] 0] 27
     }

@@ -23,21 +23,24 @@ namespace eval illquad::lut::sweep {
     variable length_bins {0.15 0.18 0.25 0.5 1 2 4 8}
 }
 
-# model includes of one process, as the kit's own section of that process lists them
-proc illquad::lut::sweep::models {process celsius} {
+# model includes of one process and passive corner, as the kit's own section of that process lists them
+proc illquad::lut::sweep::models {process celsius {res typical} {cap typical}} {
     variable kit
     set combined [file join $::env(PDK_ROOT) $kit libs.tech combined]
+    set res_parameters [expr {$res eq "typical" ? "nom" : $res}]
+    set cap_parameters [expr {$cap eq "typical" ? "nom" : $cap}]
+    set rescap [expr {$res eq "typical" ? "res_typical__cap_typical" : "res_${res}__cap_${cap}"}]
     set lines {
         ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
         ".param process_mc_factor=1" ".param mismatch_factor=1"
     }
     foreach file [list \
-            continuous/parameters_fet_$process.spice continuous/parameters_res_nom.spice \
-            continuous/parameters_cap_nom.spice continuous/models_global.spice \
+            continuous/parameters_fet_$process.spice continuous/parameters_res_$res_parameters.spice \
+            continuous/parameters_cap_$cap_parameters.spice continuous/models_global.spice \
             continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice \
             continuous/models_resistors.spice continuous/models_capacitors.spice \
             corners/$process.spice corners/$process/specialized_cells.spice \
-            rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice] {
+            rescap/$rescap.spice rescap/${rescap}__lin.spice] {
         set path [file join $combined $file]
         if {![file exists $path]} {
             return -code error -errorcode {ILLQUAD RUN} "the kit has no $path"

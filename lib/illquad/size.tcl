@@ -1,19 +1,10 @@
 # illquad size command
 
-package require cmdline
 package require json::write
 
 namespace eval illquad::size {
     variable options {response.arg f0.arg q.arg gain-db.arg r.arg c.arg gm.arg out.arg}
     variable required {response f0 q gain-db}
-    variable usage "illquad size --response lp|hp|bp --f0 F --q Q --gain-db G \[--r R | --c C\] \[--gm GM\] \[--out FILE\]"
-}
-
-# read the options into a dict
-proc illquad::size::read_options {arguments} {
-    variable options
-    variable required
-    return [illquad::read_options $arguments $options $required]
 }
 
 # check every value and fill in the defaults
@@ -83,7 +74,7 @@ proc illquad::size::check_stability {asked design} {
 
 # size a filter from the options
 proc illquad::size::run {arguments} {
-    set asked [check [read_options $arguments]]
+    set asked [check [illquad::read_options $arguments $illquad::size::options $illquad::size::required]]
     dict with asked {}
     set design [illquad::filter::solve $response $f0 $q $gain_db $base_kind $base]
     check_stability $asked $design

@@ -61,41 +61,15 @@ namespace eval illquad::vdba {
         compensation_width 20
         compensation_length 20
     }
-
-    # lengths that the tables hold, which bound what illquad may draw
-    variable lengths {0.15 0.5 1 1.5 2 4}
 }
 
 source [file join $illquad::vdba::root benches noise_model.tcl]
 
-# kit header of one corner
+# kit header of one corner, with its passives
 proc illquad::vdba::header {corner} {
     variable corners
-    set kit $::env(PDK_ROOT)/sky130A/libs.tech/combined
-    set process [dict get $corners $corner process]
-    set res [dict get $corners $corner res]
-    set cap [dict get $corners $corner cap]
-    set parameters [expr {$res eq "typical" ? "nom" : $res}]
-    set cap_parameters [expr {$cap eq "typical" ? "nom" : $cap}]
-    set rescap [expr {$res eq "typical" ? "res_typical__cap_typical" : "res_${res}__cap_${cap}"}]
-    set lines {
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
-        ".param process_mc_factor=1" ".param mismatch_factor=1"
-    }
-    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$parameters.spice \
-            continuous/parameters_cap_$cap_parameters.spice continuous/models_global.spice \
-            continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice \
-            continuous/models_resistors.spice continuous/models_capacitors.spice \
-            corners/$process.spice corners/$process/specialized_cells.spice rescap/$rescap.spice] {
-        lappend lines ".include $kit/$file"
-    }
-    if {$res ne "typical"} {
-        lappend lines ".include $kit/rescap/${rescap}__lin.spice"
-    } else {
-        lappend lines ".include $kit/rescap/res_typical__cap_typical__lin.spice"
-    }
-    lappend lines ".temp [dict get $corners $corner temp]"
-    return [join $lines \n]
+    dict with corners $corner {}
+    return [illquad::lut::sweep::models $process $temp $res $cap]
 }
 
 # resistance of one resistor unit at a corner, from ngspice, cached under build/tables
@@ -203,8 +177,8 @@ proc illquad::vdba::size {targets} {
         }
     }
     foreach name {pair_length mirror_length follower_length} {
-        if {[dict get $targets $name] ni $illquad::vdba::lengths} {
-            illquad::refuse "$name [dict get $targets $name] um is not a length of the tables ($illquad::vdba::lengths)"
+        if {[dict get $targets $name] ni $illquad::lut::sweep::lengths} {
+            illquad::refuse "$name [dict get $targets $name] um is not a length of the tables ($illquad::lut::sweep::lengths)"
         }
     }
     set unit [unit_resistance tt]
@@ -552,11 +526,11 @@ proc illquad::vdba::read_targets {arguments extra} {
         if {$length < 0.15} {
             illquad::refuse "$key $length um is below the kit's least length of 0.15 um"
         }
-        set match [lsearch -real -exact $illquad::vdba::lengths $length]
+        set match [lsearch -real -exact $illquad::lut::sweep::lengths $length]
         if {$match < 0} {
-            illquad::refuse "$key $length um is not a length of the tables ([join $illquad::vdba::lengths {, }] um)"
+            illquad::refuse "$key $length um is not a length of the tables ([join $illquad::lut::sweep::lengths {, }] um)"
         }
-        dict set asked $key [lindex $illquad::vdba::lengths $match]
+        dict set asked $key [lindex $illquad::lut::sweep::lengths $match]
     }
     return [list $asked $given]
 }
