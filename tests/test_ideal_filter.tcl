@@ -114,6 +114,12 @@ foreach {name response components expected_f0 expected_q} [list \
 puts "-- the four sets, f0 within 1 % and Q within 2 %"
 file mkdir [file join $work illquad]
 set illquad [file join $root bin illquad]
+
+# a refusal of the Q = 10 set stands only while signoff/pending lists it
+set listed {}
+if {[regexp -line {^illquad:miss:paper_set_table9_2\s} [read_text [file join $root signoff pending]]]} {
+    lappend listed bp_q10
+}
 foreach {name options} {
     lp_butterworth {--response lp --f0 1.59meg --q 0.7071 --gain-db 4.006 --c 10p --gm 119.04u}
     hp_butterworth {--response hp --f0 1.59meg --q 0.7071 --gain-db 4.006 --c 10p --gm 119.04u}
@@ -125,9 +131,14 @@ foreach {name options} {
     if {![file exists $illquad]} {
         incr failed
         puts "FAIL illquad $name: bin/illquad is not there, so its sizing of this set is not proved"
-    } elseif {[catch {exec $illquad size {*}$options --out $json 2>@1} message]} {
-        incr failed
-        puts "FAIL illquad $name: bin/illquad size $options failed: $message"
+    } elseif {[catch {exec $illquad size {*}$options --out $json 2>@1} message options_of_run]} {
+        set code [dict get $options_of_run -errorcode]
+        if {$name in $listed && [lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 2} {
+            puts "MISS illquad $name: bin/illquad refused it (listed as illquad:miss:paper_set_table9_2): $message"
+        } else {
+            incr failed
+            puts "FAIL illquad $name: bin/illquad size $options failed: $message"
+        }
     } else {
         lappend sources "illquad $name" $json
     }

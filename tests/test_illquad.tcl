@@ -37,21 +37,88 @@ check "example prints R1 = R2 = 10 kOhm" {[regexp {\| R1 +\| 10 kOhm} $output] &
 check "example prints C3 = C4 = 10 pF" {[regexp {\| C3 +\| 10 pF} $output] && [regexp {\| C4 +\| 10 pF} $output]} $output
 check "example prints K = 1.586" {[regexp {\| K +\| 1\.58[56]} $output]} $output
 check "example is the equal-component set" {[string match "*design: equal components*" $output]} $output
+check "example prints R5 as built, three units of 2.03 kOhm" {[regexp {\| R5 +\| 6\.1369 kOhm +\| 3 units, 6\.09 kOhm} $output]} $output
+check "example prints K, Q and gain as built" {
+    [regexp {\| K +\| 1\.5858 +\| 1\.5737 } $output] && [regexp {\| Q +\| 0\.7071 +\| 0\.70109 } $output]
+    && [regexp {\| gain +\| 4\.0048 dB +\| 3\.9382 dB } $output]
+} $output
+check "example names the block's gm" {[regexp {\| gm +\| 258\.4 uS +\| 258\.4 uS, the vdba block at tt} $output]} $output
 set design [read_json $out]
 set components [dict get $design components]
 check "JSON holds R1, R2, C3, C4 and R5" {[lsort [dict keys $components]] eq {C3 C4 R1 R2 R5}} [dict keys $components]
 check "JSON C3 is 10 pF within 0.01 %" {[near [dict get $components C3] 1e-11 1e-4]} [dict get $components C3]
 check "JSON R5 is K/gm" {[near [dict get $components R5] [expr {[dict get $design K]/[dict get $design gm]}] 1e-9]} $components
 check "JSON predicted f0 is the asked one" {[near [dict get $design predicted f0] 1.5915e6 1e-6]} [dict get $design predicted]
+set built [dict get $design as_built]
+check "JSON as built: R5 of 3 units and K = gm R5" {
+    [dict get $built r5_units] == 3 && [near [dict get $built K] [expr {[dict get $design gm]*[dict get $built R5]}] 1e-9]
+} $built
 
-puts "-- solved ratios meet f0, Q and gain"
-foreach {response q gain_db base} {
-    lp 0.7071 6 {--c 10p}   lp 2 0 {--r 10k}   lp 0.45 -6 {--c 5p}
-    hp 0.7071 6 {--r 10k}   hp 1.2 2 {--c 10p}
-    bp 0.7071 0 {--c 10p}   bp 10 20 {--r 14.14k}   bp 2 12 {--c 1p}
+puts "-- the example as written, from a folder without build/"
+set fresh [file join $work fresh]
+file mkdir $fresh
+cd $fresh
+lassign [illquad [list size --response lp --f0 1.5915meg --q 0.7071 --gain-db 4.006 --r 10k --out build/lp.json]] status output errors
+cd $root
+check "example makes build/ and writes build/lp.json" {$status == 0 && [file isfile [file join $fresh build lp.json]]} "$status $errors"
+
+puts "-- usage"
+foreach command {size vdba params lut} {
+    foreach flag {--help -h} {
+        lassign [illquad [list $command $flag]] status output errors
+        check "$command $flag prints its usage and exits 0" {$status == 0 && [string match "usage: illquad $command *" $output] && $errors eq ""} "$status '$output' '$errors'"
+    }
+}
+lassign [illquad {}] status output errors
+check "bare illquad prints the usage and exits 2" {$status == 2 && [string match "*usage: illquad size*" $errors] && $output eq ""} "$status '$errors'"
+lassign [illquad --help] status output errors
+check "illquad --help prints every command and exits 0" {$status == 0 && [string match "*illquad params*" $output]} "$status '$output'"
+
+puts "-- standard output on a full device"
+set status [catch {exec tclsh [file join $root bin illquad] size --response lp --f0 1meg --q 0.7071 --gain-db 4 > /dev/full 2> [file join $work full.txt]} problem options]
+set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+set message [string trim [read_text [file join $work full.txt]]]
+check "a full standard output gives one line and exit 2" {
+    $code == 2 && [llength [split $message \n]] == 1 && [string match "*cannot write standard output*" $message]
+} "$code '$message'"
+
+puts "-- the supported range, just inside each end"
+foreach {name arguments} {
+    "R of one unit"          {--response lp --f0 3.93meg --q 0.7071 --gain-db 4.0048 --r 2.03k --gm 119u}
+    "R of 100 units"         {--response lp --f0 39.3k --q 0.7071 --gain-db 4.0048 --r 203k}
+    "C of 5 pF"              {--response lp --f0 1meg --q 0.7071 --gain-db 4.0048 --c 5p}
+    "C of 20 pF"             {--response lp --f0 1meg --q 0.7071 --gain-db 4.0048 --c 20p}
+    "f0 under the lag limit" {--response lp --f0 2.48meg --q 0.7071 --gain-db 4.0048 --c 5p}
+} {
+    lassign [illquad [concat size $arguments]] status output errors
+    check "$name is sized" {$status == 0} $errors
+}
+set range [illquad::filter::range 1]
+check "range of the block: R 2.03 k to 203 k, C 5 p to 20 p, f0 39.2 k to 2.48 M" {
+    [near [dict get $range r_min] 2030 1e-9] && [near [dict get $range r_max] 203000 1e-9]
+    && [near [dict get $range f0_min] 39.2e3 2e-3] && [near [dict get $range f0_max] 2.484e6 1e-3]
+} $range
+check "the lag limit is the block's phase row over its worst phase" {
+    [near [illquad::vdba_block::f0_max] [expr {1.59e6*1.0/0.64}] 1e-9]
+} [illquad::vdba_block::f0_max]
+check "a given gm drops the lag limit" {[dict get [illquad::filter::range 0] f0_max] > 20e6} [illquad::filter::range 0]
+
+puts "-- solved ratios meet f0, Q and gain, or are refused by the range and the stability limit"
+# The first eight cases predate the supported range; the last four are their nearest cases inside it.
+foreach {response q gain_db base wanted} {
+    lp 0.7071 6 {--c 10p} sized   lp 2 0 {--r 10k} "C3 = 1.9894 pF is outside"   lp 0.45 -6 {--c 5p} "R5 = 1.9396 kOhm is outside"
+    hp 0.7071 6 {--r 10k} sized   hp 1.2 2 {--c 10p} sized
+    bp 0.7071 0 {--c 10p} sized   bp 10 20 {--r 14.14k} "reaches the stability limit 3.651"   bp 2 12 {--c 1p} "--c 1 pF is outside"
+    lp 0.9 0 {--c 5p} sized   lp 0.45 -6 {--c 5p --gm 119u} sized
+    bp 5 12 {--r 14.14k} sized   bp 2 12 {--c 5p} sized
 } {
     set out [file join $work ratio.json]
+    file delete -force $out
     lassign [illquad [list size --response $response --f0 2meg --q $q --gain-db $gain_db {*}$base --out $out]] status output errors
+    if {$wanted ne "sized"} {
+        check "$response Q $q at $gain_db dB with $base is refused: $wanted" {$status == 2 && [string first $wanted $errors] >= 0} "$status $errors"
+        continue
+    }
     if {$status != 0} {
         check "$response Q $q at $gain_db dB is sized" 0 $errors
         continue
@@ -73,21 +140,55 @@ foreach {offset wanted} {0.009 "equal components" -0.009 "equal components" 0.01
     check "gain $offset dB from the equal-component gain gives $wanted" {$status == 0 && [dict get [read_json $out] design] eq $wanted} "$status $errors"
 }
 
-puts "-- stability limit over the vdba block's k"
-# place the cases 1 % either side of the Q whose K, raised by the block's k, reaches 3
+puts "-- stability limit over the vdba block's k, corners and mismatch"
+check "rise of K is the corner rise times the mismatch rise" {
+    [near [illquad::vdba_block::k_rise] [expr {1.601/1.572*1.611/1.572}] 1e-9]
+} [illquad::vdba_block::k_rise]
+
+# place the cases 1 % either side of the Q whose K, raised by the block's k, reaches 3,
+# with a gm that makes the lower case's R5 exactly 12 units, so that R5 as built is R5
 set limit [expr {1.0/(3.0 - 3.0/[illquad::vdba_block::k_rise])}]
 puts [format "     K reaches 3 at Q %.3f" $limit]
-foreach {q wanted} [list [format %.3f [expr {0.99*$limit}]] 0 [format %.3f [expr {1.01*$limit}]] 2] {
+set low [format %.3f [expr {0.99*$limit}]]
+set gm [format %.6g [expr {(3.0 - 1.0/$low)/(12*[illquad::vdba_block::unit_ohm])}]]
+foreach {q wanted} [list $low 0 [format %.3f [expr {1.01*$limit}]] 2] {
     set gain [format %.6f [expr {20*log10(3.0 - 1.0/$q)}]]
-    lassign [illquad [list size --response hp --f0 1meg --q $q --gain-db $gain]] status output errors
-    check "hp Q $q exits $wanted" {$status == $wanted} "$status $errors"
+    lassign [illquad [list size --response hp --f0 1meg --q $q --gain-db $gain --c 5p --gm $gm]] status output errors
+    check "hp Q $q at gm $gm exits $wanted" {$status == $wanted} "$status $errors"
 }
 
-puts "-- gain below unity limits Q"
-foreach {q wanted} {0.49 0 0.51 2} {
-    lassign [illquad [list size --response lp --f0 1meg --q $q --gain-db [expr {20*log10(0.5)}]]] status output errors
-    check "lp Q $q at K = 0.5 exits $wanted" {$status == $wanted} "$status $errors"
+puts "-- gain below unity: one ratio, two ratios, then no design"
+# at -5 dB K = 0.5623, and Q reaches 0.5344 with R1 = R2 and 0.7558 with R2/R1 free too
+foreach {response q wanted design} {
+    lp 0.53 0 ratio   lp 0.54 0 "two ratios"   lp 0.74 2 "outside the supported range"   lp 0.76 2 "no design of this topology"
+    hp 0.53 0 ratio   hp 0.54 0 "two ratios"   hp 0.74 2 "outside the supported range"   hp 0.76 2 "no design of this topology"
+} {
+    set out [file join $work below.json]
+    file delete -force $out
+    lassign [illquad [list size --response $response --f0 1meg --q $q --gain-db -5 --c 5p --out $out]] status output errors
+    if {$wanted == 0} {
+        set sized [expr {$status == 0 ? [read_json $out] : {}}]
+        check "$response Q $q at -5 dB is sized with $design" {
+            $status == 0 && [dict get $sized design] eq $design
+            && [near [dict get $sized predicted q] $q 1e-6] && [near [dict get $sized predicted f0] 1e6 1e-6]
+            && abs([dict get $sized predicted gain_db] + 5.0) < 1e-6
+        } "$status $errors"
+    } else {
+        check "$response Q $q at -5 dB is refused with '$design'" {$status == 2 && [string first $design $errors] >= 0} "$status $errors"
+    }
 }
+
+puts "-- two ratios: Q from the components alone"
+lassign [illquad [list size --response lp --f0 1meg --q 0.6 --gain-db -5 --c 5p --out $out]] status output errors
+set sized [read_json $out]
+set components [dict get $sized components]
+dict with components {}
+set p [expr {$R2/$R1}]
+set m [expr {$C4/$C3}]
+set k [dict get $sized K]
+check "R2/R1 and C4/C3 give Q = sqrt(m p)/(p + 1 + m (1 - K)) = 0.6" {
+    [near [expr {sqrt($m*$p)/($p + 1 + $m*(1 - $k))}] 0.6 1e-6] && [dict get $sized second_ratio name] eq "R2/R1"
+} "$p $m $k"
 
 puts "-- least spread of two roots, in both orders"
 foreach {ratios wanted} {{1.5 10.7} 1.5 {10.7 1.5} 1.5 {0.5 3} 0.5 {3 0.5} 0.5} {

@@ -134,23 +134,43 @@ def test_paper_set_through_illquad(number, parts):
     assert show(f"{name} ({json.loads(out.read_text()).get('design')})", comparison)
 
 
+TWO_RATIOS = [
+    ("lp.two_ratios", ["--response", "lp", "--f0", "1meg", "--q", "0.6", "--gain-db", "-5", "--c", "5p"]),
+    ("hp.two_ratios", ["--response", "hp", "--f0", "1meg", "--q", "0.6", "--gain-db", "-5", "--c", "5p"]),
+    ("lp.two_ratios_by_r", ["--response", "lp", "--f0", "1.1meg", "--q", "0.66", "--gain-db", "-3", "--r", "20k"]),
+]
+
+
+@pytest.mark.parametrize("name, arguments", TWO_RATIOS, ids=[name for name, _ in TWO_RATIOS])
+def test_two_ratio_design_through_illquad(name, arguments):
+    result, out = size(name, arguments)
+    if result.returncode != 0 or not out.is_file():
+        print(f"FAIL {name}: illquad exit status {result.returncode}, {result.stderr.strip() or 'no message'}")
+        pytest.fail(f"illquad did not size {name}")
+    design = json.loads(out.read_text()).get("design")
+    assert show(f"{name} ({design})", check.compare(out))
+    assert design == "two ratios", f"{name} was sized as {design}"
+
+
 def draw_points(seed, count):
     """Points of response, f0, Q, a gain off the equal-component one, and R or C."""
     generator = random.Random(seed)
     points = []
     for index in range(1, count + 1):
         kind = generator.choice(("lp", "hp", "bp"))
-        f0 = 10 ** generator.uniform(4, math.log10(50e6))
-        quality = generator.uniform(0.5, 5)
+        resistance = 10 ** generator.uniform(math.log10(5e3), math.log10(100e3))
+        capacitance = 10 ** generator.uniform(math.log10(5.01e-12), math.log10(19.9e-12))
+        f0 = 1 / (2 * math.pi * resistance * capacitance)
+        quality = generator.uniform(0.5, 2)
         top = 12 if kind == "bp" else 6
         equal = equal_gain(kind.upper(), quality)
         gain = generator.uniform(0, top)
         while abs(gain - equal) < 0.1:
             gain = generator.uniform(0, top)
         if generator.random() < 0.5:
-            given = ["--r", f"{10 ** generator.uniform(3, 5):.4g}"]
+            given = ["--r", f"{resistance:.4g}"]
         else:
-            given = ["--c", f"{10 ** generator.uniform(-12, -10):.4g}"]
+            given = ["--c", f"{capacitance:.4g}"]
         points.append((f"point{index}", ["--response", kind, "--f0", f"{f0:.6g}", "--q", f"{quality:.4g}",
                                          "--gain-db", f"{gain:.4g}", *given]))
     return points

@@ -38,6 +38,9 @@ proc illquad::units::value {text option} {
 # print a value in engineering notation
 proc illquad::units::show {value unit {digits 5}} {
     if {$value == 0} {return "0 $unit"}
+    if {abs($value) >= 1e15 || abs($value) < 1e-15} {
+        return "[format %.*g $digits $value] $unit"
+    }
     set prefixes {-15 f -12 p -9 n -6 u -3 m 0 "" 3 k 6 M 9 G 12 T}
     set exponent [expr {int(floor(log10(abs($value))/3.0))*3}]
     set exponent [expr {max(-15, min(12, $exponent))}]
@@ -75,6 +78,9 @@ proc illquad::read_options {arguments options required} {
 
 # write a file whole: beside its target first, then renamed over it
 proc illquad::write_whole {out text} {
+    if {[file exists $out] && [file type $out] ne "file"} {
+        illquad::refuse "cannot write $out: it is a [file type $out], not a regular file"
+    }
     set temporary $out.[pid].tmp
     if {[catch {
         set channel [open $temporary w]

@@ -16,7 +16,7 @@ Other targets are `make tables` (the gm/ID tables under build/tables, `JOBS=N` n
 To size the vdba block itself, see [Sizing the vdba block from gm/ID tables](doc/sizing.md): `bin/illquad vdba` prints its sizes and predicted figures at every corner, and `bin/illquad params` writes `xschem/vdba.params`.
 
 
-You give `bin/illquad size` the response (`lp`, `hp` or `bp`), f0, Q and the gain in dB (the passband gain of LP and HP, the gain at f0 of BP), and it returns every component with its name in Table 2 of the paper, K, gm and the f0, Q and gain that the values give. Values take SPICE suffixes (10k, 10p, 1.59meg, 119u).
+You give `bin/illquad size` the response (`lp`, `hp` or `bp`), f0, Q and the gain in dB (the passband gain of LP and HP, the gain at f0 of BP), and it returns every component with its name in Table 2 of the paper, K, gm and the f0, Q and gain that the values give. Values take SPICE suffixes (10k, 10p, 1.59meg, 119u), so note that `1M` is 1 mHz. `bin/illquad size --help` prints the usage.
 
 | Option | Meaning | Default |
 |---|---|---|
@@ -26,31 +26,55 @@ You give `bin/illquad size` the response (`lp`, `hp` or `bp`), f0, Q and the gai
 | `--gain-db` | gain in dB | required |
 | `--r` or `--c` | the equal resistor or the equal capacitor | `--c 10p` |
 | `--gm` | transconductance of the VDBA (S) | the vdba block's Gm at tt after extraction, 258.4 uS, from `lib/illquad/vdba_block.tcl` |
-| `--out` | JSON file of the same figures, written through tcllib's `json::write` | none |
+| `--out` | JSON file of the same figures, written through tcllib's `json::write`; a missing folder is made | none |
 
-Where the gain is within 0.01 dB of the equal-component gain of the asked Q (Table 4 of the paper, as corrected in [Errata of the reference paper](doc/errata.md)), you get the equal-component set. Otherwise illquad solves one ratio so that f0, Q and the gain are all met: C4/C3 with R1 = R2 for LP, R3/R4 with C1 = C2 for HP, and R1/R3 with R3 = R4 and C2 = C3 for BP, where K is also free. Where `--r` is given with a ratio, it is R1 = R2 (LP) or R3 (HP and BP); `--c` is C3 (LP) or both capacitors (HP and BP). illquad refuses a design whose K, raised by the vdba block's rise of k from tt to its greatest corner (+1.84 % at ss_cold), reaches the limit where the filter loses its damping (3 for equal-component LP and HP, 5 for BP). Bad input gets a one-line message on stderr and exit status 2, and nothing is written. An existing `--out` file is replaced whole, through a temporary file beside it.
+Where the gain is within 0.01 dB of the equal-component gain of the asked Q (Table 4 of the paper, as corrected in [Errata of the reference paper](doc/errata.md)), you get the equal-component set. Otherwise illquad solves one ratio so that f0, Q and the gain are all met: C4/C3 with R1 = R2 for LP, R3/R4 with C1 = C2 for HP, and R1/R3 with R3 = R4 and C2 = C3 for BP, where K is also free. Where `--r` is given with a ratio, it is R1 = R2 (LP) or R3 (HP and BP); `--c` is C3 (LP) or both capacitors (HP and BP).
 
-This run sizes the low-pass filter of the statement of work:
+A gain below 0 dB (K below 1) limits Q. With R1 = R2 an LP filter reaches Q = 1/√(8(1 − K)) at most, and with R2/R1 free as well it reaches 1/(2√(1 − K)), which no ratio of this topology passes. Between the two, illquad solves both ratios (C4/C3 and R2/R1 for LP, R3/R4 and C1/C2 for HP), taking the second ratio that needs the least of the first, and `--r` is then R2 (LP) or R3 (HP) and `--c` is C3 (LP) or C2 (HP). Past the second limit it refuses, naming both forms and the Q that each reaches.
+
+### Supported range
+
+illquad sizes only what the kit and the vdba block can build, and refuses anything else with the range in the message:
+
+| Quantity | Range | Reason |
+|---|---|---|
+| Every resistor, R5 included | 2.03 kΩ to 203 kΩ | 1 to 100 units of the block's res_high_po (1.41 µm × 7.6 µm, 2.03 kΩ at tt), one width for every resistor |
+| Every capacitor | 5 pF to 20 pF | cap_mim_m3_1 arrays; below 5 pF the 0.15 pF that the block adds at VP moves f0 by more than 1.5 %, and above 20 pF two capacitors take half of the filter's area row |
+| f0 with the block's gm | 39.2 kHz to 2.48 MHz | the largest R with the largest C, and the block's lag of −0.64° at 1.59 MHz (ss_hot), which grows with f0 and reaches the −1.0° of its own phase row at 2.48 MHz |
+| f0 with `--gm` | 39.2 kHz to 22.2 MHz | the passives alone, because illquad does not know the lag of another VDBA |
+
+A ratio that takes a component out of its range is refused as well, so the range of Q at a given gain is narrower than the topology allows.
+
+### Stability and the design as built
+
+illquad refuses a design whose K reaches the limit where the filter loses its damping, after K is raised by the vdba block's rise of k from tt to its greatest corner (+1.84 % at ss_cold, `signoff run signoff/vdba.toml`) and then by the greatest of its 300 mismatch samples at tt (+2.48 %, 1.611 against 1.572, `make long`), +4.37 % in all. The limit is 3 for equal-component LP and HP and 5 for equal-component BP, and it depends on the ratio that illquad chooses: 1 + (1 + p)/m for LP and HP with first ratio m and second ratio p, and 3 + 2·R1/R3 for BP. So a BP design of ratio R1/R3 = 0.5 oscillates at K = 4, not 5.
+
+The block's R5 is whole resistor units, so illquad prints the design as built beside the ideal one: R5 rounded to whole units of 2.03 kΩ, and the K, f0, Q and gain that it gives with the block's Gm at tt after extraction (or the `--gm` that you give). The stability check holds the design as built too. The other components are printed as given, because their layout is not fixed yet.
+
+Bad input gets a one-line message on stderr and exit status 2, and nothing is written, also when standard output cannot be written. An existing `--out` file is replaced whole, through a temporary file beside it, and an `--out` that names a device or another special file is refused.
+
+This run sizes the low-pass filter of the statement of work from a fresh clone:
 
 ```
 $ bin/illquad size --response lp --f0 1.5915meg --q 0.7071 --gain-db 4.006 --r 10k --out build/lp.json
 illquad size: lp, f0 1.5915 MHz, Q 0.7071, gain 4.006 dB
 design: equal components, because the equal-component gain of Q 0.7071 is 4.0048 dB
 
-| part   | value          |
-|--------|----------------|
-| R1     | 10 kOhm        |
-| R2     | 10 kOhm        |
-| C3     | 10 pF          |
-| C4     | 10 pF          |
-| R5     | 6.1369 kOhm    |
-| K      | 1.5858         |
-| gm     | 258.4 uS       |
-| f0     | 1.5915 MHz     |
-| Q      | 0.7071         |
-| gain   | 4.0048 dB      |
+| part   | ideal          | as built                       |
+|--------|----------------|--------------------------------|
+| R1     | 10 kOhm        | 10 kOhm                        |
+| R2     | 10 kOhm        | 10 kOhm                        |
+| C3     | 10 pF          | 10 pF                          |
+| C4     | 10 pF          | 10 pF                          |
+| R5     | 6.1369 kOhm    | 3 units, 6.09 kOhm             |
+| K      | 1.5858         | 1.5737                         |
+| gm     | 258.4 uS       | 258.4 uS, the vdba block at tt |
+| f0     | 1.5915 MHz     | 1.5915 MHz                     |
+| Q      | 0.7071         | 0.70109                        |
+| gain   | 4.0048 dB      | 3.9382 dB                      |
 
 Q moves by 1.12 % for 1 % of K.
+As built, R5 is whole units of the vdba block's resistor (2.03 kOhm each at tt); the other parts are as given.
 ```
 
 ### Checks of the sizing
@@ -59,9 +83,9 @@ Q moves by 1.12 % for 1 % of K.
 
 | Check | What it compares | Tolerance | Result in `make test` |
 |---|---|---|---|
-| Paper sets (`benches/paper_sets.tcl`) | R and R5 of the nine sets of Tables 7 to 9, each sized with its own C and gm = 119.04 uS | R 0.5 %, R5 2 % | 8 of 9 agree (R +0.10 % to +0.11 %, R5 −1.26 % to +1.58 %); the Q0 = 50 set is refused by the stability check and listed on `signoff/pending` |
-| sympy (`tests/illquad_sympy.py`) | f0, Q, gain and K = gm·R5 against the transfer function that `tests/derivation.py` derives, at the paper's sets and ten seeded points | 0.1 % | every sized design within 3e-7 % |
-| Ideal-VDBA deck (`benches/ideal_filter.tcl`) | f0 and Q of an ngspice run of the filter around a voltage-controlled current source and a unity buffer, for the LP, HP and BP Butterworth sets and the BP set at Q = 10 | f0 1 %, Q 2 % | every set within 0.001 % |
+| Paper sets (`benches/paper_sets.tcl`) | R and R5 of the nine sets of Tables 7 to 9, each sized with its own C and one gm of 119.04 uS | R 0.5 %, R5 2 % | 7 of 9 agree (R +0.10 % to +0.11 %, R5 −1.26 % to 0.00 %, `tclsh benches/paper_sets.tcl`); the Q0 = 10 and Q0 = 50 sets are refused by the stability check and listed on `signoff/pending` |
+| sympy (`tests/illquad_sympy.py`) | f0, Q, gain and K = gm·R5 against the transfer function that `tests/derivation.py` derives, at the paper's sets, three two-ratio designs and 20 seeded points inside the supported range | 0.1 % | every sized design within 3e-7 % |
+| Ideal-VDBA deck (`benches/ideal_filter.tcl`) | f0 and Q of an ngspice run of the filter around a voltage-controlled current source and a unity buffer, for the LP, HP and BP Butterworth sets and the BP set at Q = 10 | f0 1 %, Q 2 % | every set within 0.001 %; the BP set at Q = 10 runs from its hand-written JSON only, because illquad refuses it |
 
 ## Tools
 
