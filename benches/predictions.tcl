@@ -6,9 +6,6 @@ namespace eval predictions {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # figure of the gm bench, kind of tolerance, tolerance
-    #
-    # The issue gives the first five; the 10 % on the input capacitance is
-    # the project's own.
     variable tolerances {
         k        {relative 0.02}
         gm_us    {relative 0.03}

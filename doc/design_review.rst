@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the design review of the plan, made before design work began from the statement of work and the plan alone, of a second review of the same plan, and of the review of the plan's third version, which took the follower-held mirror as the transconductor. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the project. A finding whose part is not built yet names the step of the plan that will cover it, and it stays open until then.
+This table keeps the findings of three design reviews: the first, made from the statement of work and the first architecture before design work began, a second of the same architecture, and a third of the architecture that took the follower-held mirror as the transconductor. Each finding gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the project. A finding whose part is not built yet says so and names the test or run that will cover it, and it stays open until then.
 
 First review
 ------------
@@ -23,13 +23,13 @@ First review
    * - 2
      - The pair sources sit 0.3 V to 0.5 V above VSS, so gmbs lowers Gm by 10 % to 20 %.
      - serious
-     - Gm is taken as gm/(1 + x) with gmbs in x. illquad's tables are step 5 of the plan.
-     - ``tests/test_measurements.tcl`` compares k of the gm bench with gm/(1 + x)·R5 from the operating-point gm and gmbs at tt. illquad's own prediction is open until step 5.
+     - Gm is taken as gm/(1 + x) with gmbs in x. illquad reads gmbs/gm of the pair from its gm/ID tables at the pair's own source-bulk voltage and predicts Gm and k at every corner.
+     - ``tests/test_measurements.tcl`` holds k of the gm bench within 10 % of gm/(1 + x)·R5 from the operating-point gm and gmbs at tt. ``tests/test_vdba_sizing.tcl`` holds illquad's predicted Gm within 3 % and k within 2 % of the gm bench on the schematic at every corner (at most +1.15 % and +1.16 %, at ff_cold).
    * - 3
      - The noise budget added every source at unit gain, while the input noise of the VDBA peaks at 2.1·K near f0.
      - serious
      - The budget uses each source's transfer and is held at 125 C.
-     - Open until the low-pass noise bench (step 6). The vdba noise row holds at every corner, including both 125 C corners.
+     - The low-pass block and its noise bench are not built yet. Row ``noise`` of ``signoff/biquad_lp.toml`` (output noise from 1 kHz to 10 MHz at every corner) will cover it. The vdba row ``noise``, the most that the low-pass noise row allows at 125 C, holds at every corner, including the three 125 C corners.
    * - 4
      - Currents from the constant-gm reference rise by half at ff 125 C, so a budget held at tt is exceeded there.
      - serious
@@ -39,22 +39,22 @@ First review
      - A constant-gm injection current raises V_LS at ff 125 C, and the level-shift pfet runs out of Vsd.
      - serious
      - The level shift uses a flat V/R current.
-     - Open until the level shift is built (step 6).
+     - The level shift is not built yet. Rows ``startup_core`` and ``thd`` of ``signoff/biquad_lp.toml`` at ff_hot will cover it.
    * - 6
      - A 20 MHz VDBA pole gives f0_ratio = 0.937.
      - serious
      - The transconductor's phase at f0 is held by a row of the vdba block (second review, case 2).
-     - Row ``phase`` of ``signoff/vdba.toml``. The filter's f0_ratio is open until step 6.
+     - Row ``phase`` of ``signoff/vdba.toml``. The low-pass block is not built yet, and row ``f0_ratio`` of ``signoff/biquad_lp.toml`` will cover the filter.
    * - 7
      - With x of 3 or more, halving the pair width moves K too little and the fault passes.
      - moderate
      - x is kept between 1 and 2.
-     - The fault ``pair_w_halved`` of ``signoff/vdba.toml``, which must fail spec:k. The low-pass Q is open until step 7.
+     - The fault ``pair_w_halved`` of ``signoff/vdba.toml``, which must fail spec:k. The low-pass block is not built yet, and its row ``q`` must catch the same fault (``illquad:fault:pair_w_halved`` on ``signoff/pending``).
    * - 8
      - A bench runs one corner, so k_spread cannot come from one run.
      - moderate
      - A command bench reruns K at every corner.
-     - Open until step 8.
+     - The low-pass block and its command bench are not built yet. The stretch row ``k_spread`` of ``signoff/biquad_lp.toml`` will cover it (``illquad:stretch:biquad_lp:k_spread`` on ``signoff/pending``).
    * - 9
      - The first lock named a passive corner that the kit lacks.
      - moderate
@@ -63,23 +63,23 @@ First review
    * - 10
      - The R5 values of the paper's tables imply different gm.
      - moderate
-     - Each set is reproduced from its own implied gm.
-     - ``tests/test_derivation.py`` lists the implied gm of every set of Tables 7 to 9 (117.5 uS to 120.9 uS, see ``doc/errata.md``). The paper-set test of illquad is open until step 4.
+     - illquad sizes all nine sets with one gm of 119.04 uS, the gm that Tables 7 (LP and HP) and 8 imply. With each set's own implied gm, R5 = K/gm would give back the printed R5 by construction, so one gm keeps the R5 comparison a test of K.
+     - ``tests/test_derivation.py`` lists the implied gm of every set of Tables 7 to 9 (117.5 uS to 120.9 uS, see Errata of the reference paper, section Component sets). ``tests/test_paper_sets.tcl`` sizes the nine sets with ``bin/illquad size`` and holds R within 0.5 % and R5 within 2 %. Eight agree, with R5 from -1.26 % (Table 7, BP) to +1.58 % (Table 9, Q0 = 10). illquad refuses the Q0 = 50 set by its stability check, and the miss is listed as ``illquad:miss:paper_set_table9_3`` on ``signoff/pending``.
    * - 11
      - Two 10 pF arrays ringed by dummy units take about 29,000 um2.
      - moderate
      - A dummy metal ring replaces the dummy units.
-     - Open until the low-pass layout (step 7).
+     - The low-pass layout is not drawn yet. The stretch row ``area`` of ``signoff/biquad_lp.toml`` (40,000 um2) will cover it.
    * - 12
      - The bare n-input replica adds 78 uVrms at the output.
      - serious
      - The replica is filtered by 1 MOhm to 2 MOhm and 20 pF.
-     - Open until the n-input reference is built (step 6).
+     - The n-input reference is not built yet. Row ``noise`` of ``signoff/biquad_lp.toml`` will cover it.
    * - 13
      - The transconductor's noise was estimated at 23 nV/rtHz, and the probes give 32 nV/rtHz to 77 nV/rtHz.
      - serious
      - The output topology is a design study with recorded attempts.
-     - The gm bench's ``noise_nv`` at every corner, and the device shares at tt 27 C and 125 C of each attempt in ``doc/vdba_noise_study.md``. The folded cascode of attempts 1 to 4 reached 27.3 to 39.3 nV/rtHz after extraction at best. Attempt 5, the follower-held mirror, gives 16.1 to 23.6 nV/rtHz after extraction with its hand sizes and 16.4 to 23.9 nV/rtHz with the sizes that illquad writes (``signoff run signoff/vdba.toml``), and the row of 26 nV/rtHz is met at every corner. The plan's budget of 20 nV/rtHz is missed at the three 125 C corners and stays on the pending list.
+     - The gm bench's ``noise_nv`` at every corner, and the device shares at tt 27 C and 125 C of each attempt in Noise study of the VDBA transconductor. The folded cascode of attempts 1 to 4 reached 27.4 to 39.5 nV/rtHz after extraction at best (attempt 3, ``signoff run signoff/vdba.toml`` at commit f923a4c). Attempt 5, the follower-held mirror, gave 16.1 to 23.6 nV/rtHz after extraction with its hand sizes (at commit 916464a) and gives 16.4 to 23.9 nV/rtHz with the sizes that illquad writes (``signoff run signoff/vdba.toml``), and the row of 26 nV/rtHz is met at every corner. The design's own budget of 20 nV/rtHz (stretch row ``noise_budget``, the block's share of the low-pass noise row) is missed at the three 125 C corners, by up to 20 % (23.9 nV/rtHz at ss_hot), and is listed as ``illquad:stretch:vdba:noise_budget`` on ``signoff/pending``.
    * - 14
      - The signed benches probed inner devices, which the extracted netlist renumbers.
      - serious
@@ -93,8 +93,8 @@ First review
    * - 16
      - A row out of reach could never stand at a release.
      - moderate
-     - The attempts are recorded, and the locked row gets ``out_of_reach`` through an issue.
-     - Open until the noise study ends (step 2).
+     - The attempts are recorded in the noise study, and a locked row that they show out of reach is marked ``out_of_reach`` in the lock, never eased in the project.
+     - The noise study ended with attempt 5, which meets the vdba row ``noise`` after extraction at every corner (``signoff run signoff/vdba.toml``) and at the four crossings (``make crossings``), so no row is out of reach and none is marked.
    * - 17
      - The guard ring would land without its rule and fault.
      - moderate
@@ -127,7 +127,7 @@ Second review
      - With a one-pole lag at fp, the low-pass phase crosses -90 degrees at f0/sqrt(1 + 3 f0/fp), not at the pole frequency. At fp = 50 MHz that is 0.956 against the limit of 0.95.
      - serious
      - f0_ratio of 0.95 needs fp of 44 MHz or more, a lag of 2.06 degrees at f0. The transconductor is given half of it, a row of its own holding the phase of Gm at 1.59 MHz to -1.0 degree or less lag. The rest is for the TIA and node B.
-     - Row ``phase`` of ``signoff/vdba.toml``. The TIA's share is open until step 6.
+     - Row ``phase`` of ``signoff/vdba.toml``. The TIA is not built yet, and row ``f0_ratio`` of ``signoff/biquad_lp.toml`` will cover its share.
 
 Review of the follower-held mirror
 ----------------------------------
@@ -145,24 +145,24 @@ Review of the follower-held mirror
      - The probe of the follower-held mirror ran the kit's ss and ff transistors with nominal passives. At the locked ff_hot corner (low passives) its sizing draws 222.8 uA against the row of 220 uA.
      - serious
      - Every run of the vdba block uses the locked corners, with high passives at ss and low ones at ff, and the crossings add the other pairings. The block is sized to draw the least it can at ff_hot for its THD (see finding 20).
-     - ``gm.idd_ua`` at the seven corners of ``signoff run signoff/vdba.toml`` and at the four crossings of ``make crossings``. The filter's supply row is open until step 6.
+     - ``gm.idd_ua`` at the seven corners of ``signoff run signoff/vdba.toml`` and at the four crossings of ``make crossings``. The low-pass block is not built yet, and row ``supply`` of ``signoff/biquad_lp.toml`` will cover the filter.
    * - 20
      - At the real core level (1.2 V at 1.8 V, 1.155 V at 1.71 V) the probe's THD falls to -40.4 dB at the cold corners, and the tail leaves saturation at 1.71 V.
      - serious
-     - The block is sized at V_CORE = vdd/2 + 0.3 V. The tail and its bias diode run at L = 1 um for Vds margin, and the pair sits in a deep n-well with its bodies on the tail node, which removes the second harmonic that the body effect made from the common-mode half of a single-ended input. THD is -44 dB or better at every corner and crossing on the schematic; the supply budget of 190 uA at ff_hot is missed (see ``doc/vdba.md``).
+     - The block is sized at V_CORE = vdd/2 + 0.3 V. The tail and its bias diode run at L = 1 um for Vds margin, and the pair sits in a deep n-well with its bodies on the tail node, which removes the second harmonic that the body effect made from the common-mode half of a single-ended input. THD is -44 dB or better at every corner and crossing on the schematic. The design allows the block 190 uA at ff_hot, which leaves 110 uA of the low-pass supply row for the TIA, the level shift and its V/R generator, and the block misses it by 27.3 uA (see vdba: transconductor and constant-gm reference, section Results).
      - ``gm.thd_db`` at the seven corners of the vdba run and at the crossings of ``make crossings``, and the check deck's least Vds margins at ss_cold and ff_hot.
    * - 21
      - The lag table reported the natural frequency of the pole pair, while the ac bench measures the -90 degree crossing, which a lag moves about twice as far.
      - serious
-     - The phase of Gm at 1.59 MHz is held by the own row ``phase`` (-1.0 degree or better), and the mirror loop is compensated so that its lag stays inside it. The filter's f0_ratio and illquad's prediction of it are step 6 and step 4 of the plan.
-     - Row ``phase`` of ``signoff/vdba.toml``. The filter's part is open until step 6.
+     - The phase of Gm at 1.59 MHz is held by the own row ``phase`` (-1.0 degree or better), and the mirror loop is compensated so that its lag stays inside it. illquad predicts the phase of Gm at 1.59 MHz at every corner from its tables.
+     - Row ``phase`` of ``signoff/vdba.toml``, and ``tests/test_vdba_sizing.tcl``, which holds illquad's predicted phase within 0.2 degree of the gm bench on the schematic at every corner (at most 0.094 degree apart, at tt_hot). The low-pass block is not built yet, so illquad does not predict the filter's f0_ratio, and row ``f0_ratio`` of ``signoff/biquad_lp.toml`` will cover the filter's part.
    * - 22
      - At the pair's moderate inversion the halved-W fault lowers K by about a tenth, so Q = 1/(3 - K) can stay at 0.64 or above at a slow corner.
      - moderate
      - The design is not weakened for the fault. spec:k of vdba catches it, and every corner where Q stays at 0.64 or above is listed on ``signoff/pending``.
-     - The fault ``pair_w_halved`` of ``signoff/vdba.toml``, with k of the fault at every corner in ``doc/vdba.md``. With the sizes that illquad writes the fault gives Q = 0.577 to 0.629, below 0.64 at every corner (the fault run of ``signoff run signoff/vdba.toml``), so no corner is listed as ``illquad:miss:pair_w_halved_q``.
+     - The fault ``pair_w_halved`` of ``signoff/vdba.toml``, with k of the fault at every corner in vdba: transconductor and constant-gm reference, section Faults. With the sizes that illquad writes the fault gives Q = 0.577 to 0.629, below 0.64 at every corner (the fault run of ``signoff run signoff/vdba.toml``), so no corner is listed as ``illquad:miss:pair_w_halved_q``.
    * - 23
      - The TIA's noise line needs about 47 uA in its first stage, while its supply line is 30 uA.
      - serious
-     - The TIA is sized from the tables for its noise line in step 6, with its current taken from other lines. The vdba block's follower is already biased by a small sink from the reference instead of its 20 kOhm resistor.
-     - Open until step 6 (the filter's noise and supply rows at ff_hot and ss_hot).
+     - The TIA is to be sized from the gm/ID tables for its noise line, with its current taken from other lines. The vdba block's follower is already biased by a small sink from the reference instead of its 20 kOhm resistor.
+     - The TIA is not built yet. Rows ``noise`` and ``supply`` of ``signoff/biquad_lp.toml`` at ss_hot and ff_hot will cover it, and its sizing is listed as ``illquad:device_sizing`` on ``signoff/pending``.

@@ -135,7 +135,7 @@ For the design's own targets illquad gives:
 | phase error (deg) | −0.070 | −0.058 | −0.094 | −0.050 | −0.091 | −0.061 | −0.092 | 0.2 |
 | Cin error | +4.78 % | +4.63 % | +2.64 % | +3.50 % | +1.49 % | +6.18 % | +3.98 % | 10 % (the project's own) |
 
-Every figure is within its tolerance at every corner. The sizing does not see extraction: after it, the block gives 258.4 uS at tt, 0.9 % below the prediction, and the capacitance at VP rises from 0.124 pF to 0.150 pF with the wiring.
+Every figure is within its tolerance at every corner. The sizing does not see extraction. After it, the block gives 258.4 uS at tt (`signoff run signoff/vdba.toml`, in the datasheet's section Results), which is 0.65 % below the 260.10 uS predicted here and 0.19 % below the 258.88 uS of the gm bench on the schematic, and the capacitance at VP rises from 0.124 pF to 0.150 pF with the wiring.
 
 ## Bad input
 
@@ -153,5 +153,5 @@ Each of these is refused with one line on stderr and exit status 2, and nothing 
 
 ## Not built
 
-- Gm from the noise and supply budgets of the plan: you give Gm with `--gm`, and the supply budget only refuses a design. With the resistor unit fixed, K = Gm·R5 of whole units leaves one Gm in reach: R5 of 2 units needs 390.9 uS, out of reach with one degeneration unit a side, and 4 units needs 195.4 uS, whose pair fingers would be 4.5 um, under the tables' 8 um. Choosing Gm from the budgets needs the resistor unit and every width to scale with Gm, as in the datasheet's section Supply and Gm; that is not built. The plan's stretch budgets (20 nV/√Hz and 150 uA) cannot both be met by this topology at any Gm.
+- Gm chosen from the block's own noise and supply budgets (the stretch rows `noise_budget` and `supply_budget` of the datasheet's section Results). You give Gm with `--gm`, and `--supply-budget` only refuses a design. With the resistor unit fixed, K = Gm·R5 of whole units leaves one Gm in reach: R5 of 2 units needs 390.9 uS, out of reach with one degeneration unit a side, and 4 units needs 195.4 uS, whose pair fingers would be 4.5 um, under the tables' 8 um. Choosing Gm from the budgets needs the resistor unit and every width to scale with Gm, as in the datasheet's section Supply and Gm; that is not built. The two stretch rows (20 nV/√Hz and 150 uA) cannot both be met by this topology at any Gm, because the noise power falls only as 1/Gm while the supply current grows as Gm (`bash study/scale.sh 1 0.8`, in the datasheet's section Supply and Gm).
 - The TIA, the buffer of the filter, is sized when it is built (`illquad:device_sizing` on `signoff/pending`).

@@ -40,7 +40,7 @@ R5 is not part of the block. It is the load of Z in the filter, stated once as `
 
 ## Results
 
-Figures after extraction, from `signoff run signoff/vdba.toml` on the layout built by `make layout` at the commit that last changed this page. The run ends in SIGNOFF PASS.
+Figures after extraction, from `signoff run signoff/vdba.toml` on the layout built by `make layout` at commit 0c191a5. The run ends in SIGNOFF PASS.
 
 | Figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|---|
@@ -59,24 +59,30 @@ Figures after extraction, from `signoff run signoff/vdba.toml` on the layout bui
 
 In 40 mismatch samples at tt, k lies between 1.544 and 1.607, with a mean of 1.576 and a sigma of 0.016. The long form (`make long`, 300 samples at tt on the extracted netlist) is given below.
 
-Every binding row and every own row is met. k at ff_hot keeps 0.018 above the row's 1.50, where the hand sizes of attempt 5 kept 0.035: illquad's pair is 1 µm narrower, and extraction takes about 0.9 % of Gm that the sizing does not see (258.4 µS against 260.1 µS predicted at tt). The rows of the plan's budget are missed where the table shows it. THD within −46 dB (the stretch row `thd_budget`) is missed at tt_cold and ss_cold, by at most 1.7 dB, and the −44 dB that the plan asks at every corner and crossing is met at every corner and missed by 0.31 dB at the crossing of ss −40 C and 1.71 V (see below). Noise within 20 nV/√Hz (`noise_budget`) is missed at the three 125 C corners, by at most 20 %. Supply within 150 µA (`supply_budget`) is missed at the three 125 C corners, and the plan's 190 µA at ff_hot is missed by 27.3 µA, because the THD at the cold corners needs the tail current that a constant-gm bias raises by a factor of 2.1 from ss_cold to ff_hot. Noise and supply trade through Gm, as the next section shows. The noise study is in `doc/vdba_noise_study.md`.
+Every binding row and every own row is met. k at ff_hot keeps 0.018 above the row's 1.50, where the hand sizes of attempt 5 kept 0.035. illquad's pair is 1 µm narrower, and extraction takes some Gm that the sizing does not see. At tt this run gives 258.4 µS, which is 0.65 % below the 260.1 µS that `bin/illquad vdba` predicts and 0.19 % below the 258.9 µS of the gm bench on the schematic (`signoff sim signoff/vdba.toml gm --schematic`, see [Sizing the vdba block from gm/ID tables](sizing.md), section Predictions against the gm bench).
 
-The layout is 140.7 µm × 61.7 µm (8,669 µm² by signoff's figure). It is clean in DRC (Magic's full rules and the kit's KLayout deck) and matches its schematic in LVS. The input pair is a cross-quad with a dummy at both ends of each row inside a deep n-well pocket, and a closed p+ guard ring on VSS surrounds the pocket, which `make check-guard` checks. `layout/README.md` gives the floorplan.
+The stretch rows are the design's own budget for the block, its share of the rows of the low-pass filter, and they are missed where the table shows it. THD within −46 dB (`thd_budget`) is asked because the second harmonics of the transconductor and the TIA add nearly in phase, and together they must stay under the low-pass THD row of −40 dB. It is missed at tt_cold and ss_cold, by at most 1.7 dB. The design also holds THD to −44 dB at every corner and crossing, so that the TIA's crossover distortion keeps room under that row. That is met at every corner and missed by 0.31 dB at the crossing of ss −40 C and 1.71 V (see below). Noise within 20 nV/√Hz (`noise_budget`) is the block's part of the low-pass noise row of 200 µVrms, whose rest goes to the TIA, R5, R1, R2 and the level shift. It is missed at the three 125 C corners, by at most 20 % (23.9 nV/√Hz at ss_hot). Supply within 150 µA (`supply_budget`), the block's share of the low-pass supply row of 300 µA, is missed at the three 125 C corners. Because a constant-gm bias draws most at ff_hot, the design allows the block up to 190 µA there, which leaves 110 µA of that row for the TIA, the level shift and its V/R generator. The block misses this by 27.3 µA, because the THD at the cold corners needs the tail current that a constant-gm bias raises by a factor of 2.1 from ss_cold to ff_hot. Noise and supply trade through Gm, as the next section shows. The attempts at the output topology are recorded in [Noise study of the VDBA transconductor](vdba_noise_study.md).
+
+The layout is 140.7 µm × 61.7 µm (8,669 µm² by signoff's figure). It is clean in DRC (Magic's full rules and the kit's KLayout deck) and matches its schematic in LVS. The input pair is a cross-quad with a dummy at both ends of each row inside a deep n-well pocket, and a closed p+ guard ring on VSS surrounds the pocket, which `make check-guard` checks. The floorplan is given in [vdba layout](../layout/README.md).
 
 ## Supply and Gm
 
-The block draws the supply currents of the table above, 104.6 µA at ss_cold to 217.3 µA at ff_hot. Because every current follows the constant-gm reference, you trade supply against noise through Gm: when every resistor is scaled by 1/s and every device width by s, Gm and the supply current scale by s, the input noise density by 1/√s, and k and THD stay put. A schematic run of that scaling at s = 0.8 on the hand-sized design of attempt 5 (pair W = 18 µm, follower W = 20 µm; resistor unit 9.81 µm long, every width times 0.8, on a copy of the project with `signoff sim signoff/vdba.toml gm --schematic`) gives:
+The block draws the supply currents of the table above, 104.6 µA at ss_cold to 217.3 µA at ff_hot. Because every current follows the constant-gm reference, you trade supply against noise through Gm. When every resistor is scaled by 1/s and every device width by s, Gm and the supply current scale by s, the input noise density by 1/√s, and k and THD stay put. You run that scaling with
 
-| Scale s | Gm at tt (µS) | R5 for K = 1.586 (kΩ) | Supply at ff_hot (µA) | Noise at ss_hot (nV/√Hz) | Worst THD (dB) |
-|---|---|---|---|---|---|
-| 1 (attempt 5) | 261.3 | 6.08 | 216.4 | 23.6 | −45.4 |
-| 0.8 | 209.5 | 7.61 | 173.8 | 26.3 | −45.8 |
+    bash study/scale.sh 1 0.8
 
-The sizes that illquad writes lower Gm at tt by 0.9 % on the schematic (258.9 µS, `make test`), so these figures stand for them within about 1 %. At s = 0.8 the noise row of 26 nV/√Hz is missed, so the plan's 190 µA at ff_hot and the noise row meet only near s = 0.88, with about 3 % of noise margin before extraction.
+which, for each s, copies the project into `build/study/scale_S/`, scales every width of `xschem/vdba.params` by s and lengthens the resistor unit to 1/s of its resistance (the unit keeps its 1.41 µm width, and the kit's contact resistance is counted), exports the netlists and runs the gm bench on the schematic at every corner (`signoff sim signoff/vdba.toml gm --schematic --samples 0`). On the sizes that illquad writes it gives:
+
+| Scale s | Resistor unit length (µm) | Gm at tt (µS) | R5 at tt (kΩ) | k at tt | Supply at ff_hot (µA) | Noise at ss_hot (nV/√Hz) | Worst THD (dB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 7.6 | 258.9 | 6.08 | 1.575 | 216.2 | 23.9 | −45.5 (ss_cold) |
+| 0.8 | 9.777 | 208.1 | 7.59 | 1.579 | 174.2 | 26.7 | −45.9 (ss_cold) |
+
+k lies between 1.515 and 1.614 over the corners at s = 1 and between 1.516 and 1.622 at s = 0.8. From s = 1 to s = 0.8 the supply at ff_hot falls to 0.806 of its value and the noise at ss_hot rises by 1.117 times, close to the 0.8 and 1/√0.8 = 1.118 of the scaling law. At s = 0.8 the noise row of 26 nV/√Hz is missed at ss_hot. Interpolated between the two runs, the block draws the design's 190 µA at ff_hot near s = 0.875, where the noise at ss_hot would be about 25.6 nV/√Hz, about 1.5 % inside the noise row on the schematic. Extraction added 0.04 nV/√Hz at ss_hot and 1.2 µA at ff_hot at s = 1 (section Results), so that margin would hold only narrowly.
 
 ## Crossings
 
-The crossings of the specification's ranges are run outside CI with `make crossings`. It runs the gm and the power-up bench on the extracted layout at the four corners of `signoff/vdba_crossings.toml`, which holds the same rows as the sign-off, and prints both even where one misses. The target fails when a bench could not run, or when a row misses that is met in CI. The rows that are open on `signoff/pending` (today the three stretch rows) are expected to miss at the crossings too, for the reasons given there, and do not fail it. From `make crossings` at the commit that last changed this page:
+The crossings of the specification's ranges are run outside CI with `make crossings`. It runs the gm and the power-up bench on the extracted layout at the four corners of `signoff/vdba_crossings.toml`, which holds the same rows as the sign-off, and prints both even where one misses. The target fails when a bench could not run, or when a row misses that is met in CI. The rows that are open on `signoff/pending` (today the three stretch rows) are expected to miss at the crossings too, for the reasons given there, and do not fail it. From `make crossings` at commit 0c191a5:
 
 | Figure | ss −40 C, 1.71 V | ff 125 C, 1.71 V | ss −40 C, low passives | ff 125 C, high passives |
 |---|---|---|---|---|
@@ -94,7 +100,7 @@ Every row holds there too, and `make crossings` ends in `crossings: PASS`. The t
 
 ## Mismatch, long form
 
-`make long` runs the gm bench on the extracted netlist at every corner and in 300 mismatch samples at tt. At the commit that last changed this page it gives k from 1.527 (sample 220) to 1.611 with a mean of 1.573 and a sigma of 0.016, so every sample holds the k_mismatch row, and the target ends with status 0. With the hand sizes of attempt 5 it gave 1.543 to 1.635: the least sample keeps 0.027 above 1.50, where it kept 0.043.
+`make long` runs the gm bench on the extracted netlist at every corner and in 300 mismatch samples at tt. At commit 0c191a5 it gives k from 1.527 (sample 220) to 1.611 with a mean of 1.573 and a sigma of 0.016, so every sample holds the k_mismatch row, and the target ends with status 0. With the hand sizes of attempt 5 it gave 1.543 to 1.635: the least sample keeps 0.027 above 1.50, where it kept 0.043.
 
 ## Benches
 
