@@ -64,7 +64,7 @@ First review
      - The R5 values of the paper's tables imply different gm.
      - moderate
      - illquad sizes all nine sets with one gm of 119.04 uS, the gm that Tables 7 (LP and HP) and 8 imply. With each set's own implied gm, R5 = K/gm would give back the printed R5 by construction, so one gm keeps the R5 comparison a test of K.
-     - ``tests/test_derivation.py`` lists the implied gm of every set of Tables 7 to 9 (117.5 uS to 120.9 uS, see Errata of the reference paper, section Component sets). ``tests/test_paper_sets.tcl`` sizes the nine sets with ``bin/illquad size`` and holds R within 0.5 % and R5 within 2 %. Eight agree, with R5 from -1.26 % (Table 7, BP) to +1.58 % (Table 9, Q0 = 10). illquad refuses the Q0 = 50 set by its stability check, and the miss is listed as ``illquad:miss:paper_set_table9_3`` on ``signoff/pending``.
+     - ``tests/test_derivation.py`` lists the implied gm of every set of Tables 7 to 9 (117.5 uS to 120.9 uS, see Errata of the reference paper, section Component sets). ``tests/test_paper_sets.tcl`` sizes the nine sets with ``bin/illquad size`` and holds R within 0.5 % and R5 within 2 %. Seven agree, with R5 from -1.26 % (Table 7, BP) to 0.00 %. illquad refuses the Q0 = 10 and Q0 = 50 sets by its stability check, which counts the vdba block's corners and mismatch, and the misses are listed as ``illquad:miss:paper_set_table9_2`` and ``illquad:miss:paper_set_table9_3`` on ``signoff/pending``.
    * - 11
      - Two 10 pF arrays ringed by dummy units take about 29,000 um2.
      - moderate

@@ -41,7 +41,7 @@ Every set of Tables 7 to 9 gives its printed f0 within 0.11 % from its R and C. 
 
 Table 7's BP R5 (25.52 kΩ) and Table 8's (25.2 kΩ) are printed for the same 1.59 MHz Butterworth BP and differ by 1.3 %. The gm of Tables 7 (LP, HP) and 8 reproduces 25.2 kΩ, so 25.52 kΩ is likely a slip.
 
-illquad is checked against the nine sets by `benches/paper_sets.tcl` (in `make test`), which sizes every set from its response, f0, Q, C and the equal-component gain with one gm of 119.04 µS, within 0.01 % of the 119.05 µS that Tables 7 (LP and HP) and 8 imply. It does not use each set's own implied gm, because R5 = K/gm would then give back the printed R5 by construction, and the R5 comparison would test nothing. With one gm, R5 tests the K that illquad finds from Q, and a set whose implied gm differs shows up as an R5 error. Table 7's BP set comes out 1.26 % below its printed R5 and Table 9's Q0 = 10 set 1.58 % above, both inside the check's 2 %, and R comes out 0.10 % to 0.11 % above the printed value in every set that is sized. illquad refuses the Q0 = 50 set, because K = 4.972 plus the vdba block's rise of k at ss_cold reaches the stability limit of 5 (`illquad:miss:paper_set_table9_3` on `signoff/pending`).
+illquad is checked against the nine sets by `benches/paper_sets.tcl` (in `make test`), which sizes every set from its response, f0, Q, C and the equal-component gain with one gm of 119.04 µS, within 0.01 % of the 119.05 µS that Tables 7 (LP and HP) and 8 imply. It does not use each set's own implied gm, because R5 = K/gm would then give back the printed R5 by construction, and the R5 comparison would test nothing. With one gm, R5 tests the K that illquad finds from Q, and a set whose implied gm differs shows up as an R5 error. Table 7's BP set comes out 1.26 % below its printed R5, inside the check's 2 %, and R comes out 0.10 % to 0.11 % above the printed value in every set that is sized (`tclsh benches/paper_sets.tcl`). illquad refuses the Q0 = 10 and Q0 = 50 sets, because K = 4.859 and 4.972, raised by the vdba block's rise of k at ss_cold and by its greatest mismatch sample, reach the stability limit of 5 (`illquad:miss:paper_set_table9_2` and `illquad:miss:paper_set_table9_3` on `signoff/pending`). Before the mismatch was counted, the Q0 = 10 set was sized with R5 1.58 % above its printed value.
 
 ## Labelling slips
 
