@@ -37,10 +37,10 @@ check "example prints R1 = R2 = 10 kOhm" {[regexp {\| R1 +\| 10 kOhm} $output] &
 check "example prints C3 = C4 = 10 pF" {[regexp {\| C3 +\| 10 pF} $output] && [regexp {\| C4 +\| 10 pF} $output]} $output
 check "example prints K = 1.586" {[regexp {\| K +\| 1\.58[56]} $output]} $output
 check "example is the equal-component set" {[string match "*design: equal components*" $output]} $output
-check "example prints R5 as built, three units of 2.03 kOhm" {[regexp {\| R5 +\| 6\.1369 kOhm +\| 3 units, 6\.09 kOhm} $output]} $output
+check "example prints R5 as built, three units of 2.028 kOhm" {[regexp {\| R5 +\| 6\.1369 kOhm +\| 3 units, 6\.085 kOhm} $output]} $output
 check "example prints K, Q and gain as built" {
-    [regexp {\| K +\| 1\.5858 +\| 1\.5737 } $output] && [regexp {\| Q +\| 0\.7071 +\| 0\.70109 } $output]
-    && [regexp {\| gain +\| 4\.0048 dB +\| 3\.9382 dB } $output]
+    [regexp {\| K +\| 1\.5858 +\| 1\.5723 } $output] && [regexp {\| Q +\| 0\.7071 +\| 0\.70042 } $output]
+    && [regexp {\| gain +\| 4\.0048 dB +\| 3\.9306 dB } $output]
 } $output
 check "example names the block's gm" {[regexp {\| gm +\| 258\.4 uS +\| 258\.4 uS, the vdba block at tt} $output]} $output
 set design [read_json $out]
@@ -84,22 +84,22 @@ check "a full standard output gives one line and exit 2" {
 
 puts "-- the supported range, just inside each end"
 foreach {name arguments} {
-    "R of one unit"          {--response lp --f0 3.93meg --q 0.7071 --gain-db 4.0048 --r 2.03k --gm 119u}
-    "R of 100 units"         {--response lp --f0 39.3k --q 0.7071 --gain-db 4.0048 --r 203k}
+    "R of one unit"          {--response lp --f0 3.93meg --q 0.7071 --gain-db 4.0048 --r 2.029k --gm 119u}
+    "R of 100 units"         {--response lp --f0 39.3k --q 0.7071 --gain-db 4.0048 --r 202.8k}
     "C of 5 pF"              {--response lp --f0 1meg --q 0.7071 --gain-db 4.0048 --c 5p}
     "C of 20 pF"             {--response lp --f0 1meg --q 0.7071 --gain-db 4.0048 --c 20p}
-    "f0 under the lag limit" {--response lp --f0 2.48meg --q 0.7071 --gain-db 4.0048 --c 5p}
+    "f0 under the lag limit" {--response lp --f0 2.49meg --q 0.7071 --gain-db 4.0048 --c 5p}
 } {
     lassign [illquad [concat size $arguments]] status output errors
     check "$name is sized" {$status == 0} $errors
 }
 set range [illquad::filter::range 1]
-check "range of the block: R 2.03 k to 203 k, C 5 p to 20 p, f0 39.2 k to 2.48 M" {
-    [near [dict get $range r_min] 2030 1e-9] && [near [dict get $range r_max] 203000 1e-9]
-    && [near [dict get $range f0_min] 39.2e3 2e-3] && [near [dict get $range f0_max] 2.484e6 1e-3]
+check "range of the block: R 2.028 k to 202.8 k, C 5 p to 20 p, f0 39.24 k to 2.496 M" {
+    [near [dict get $range r_min] 2028.22 1e-5] && [near [dict get $range r_max] 202822 1e-5]
+    && [near [dict get $range f0_min] 39.24e3 1e-3] && [near [dict get $range f0_max] 2.496e6 1e-3]
 } $range
 check "the lag limit is the block's phase row over its worst phase" {
-    [near [illquad::vdba_block::f0_max] [expr {1.59e6*1.0/0.64}] 1e-9]
+    [near [illquad::vdba_block::f0_max] [expr {1.59e6*1.0/0.637}] 1e-9]
 } [illquad::vdba_block::f0_max]
 check "a given gm drops the lag limit" {[dict get [illquad::filter::range 0] f0_max] > 20e6} [illquad::filter::range 0]
 

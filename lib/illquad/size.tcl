@@ -71,9 +71,9 @@ proc illquad::size::check {given} {
 proc illquad::size::range_text {range} {
     dict with range {}
     return [format "R %s to %s, C %s to %s, f0 %s to %s" \
-        [illquad::units::show $r_min Ohm 3] [illquad::units::show $r_max Ohm 3] \
-        [illquad::units::show $c_min F 3] [illquad::units::show $c_max F 3] \
-        [illquad::units::show $f0_min Hz 3] [illquad::units::show $f0_max Hz 3]]
+        [illquad::units::show $r_min Ohm 4] [illquad::units::show $r_max Ohm 4] \
+        [illquad::units::show $c_min F 4] [illquad::units::show $c_max F 4] \
+        [illquad::units::show $f0_min Hz 4] [illquad::units::show $f0_max Hz 4]]
 }
 
 # refuse an asked f0, R or C outside the range
@@ -83,7 +83,7 @@ proc illquad::size::check_range {range f0 base_kind base block} {
     set slack 1e-9
     if {$f0 < $f0_min*(1 - $slack) || $f0 > $f0_max*(1 + $slack)} {
         set why [expr {$block && $f0 > $f0_max
-            ? [format ", because the vdba block's lag of %.2f deg at %s (%s) reaches its phase row of %.1f deg there" \
+            ? [format ", because the vdba block's lag of %.3f deg at %s (%s) reaches its phase row of %.1f deg there" \
                 $illquad::vdba_block::phase_deg [illquad::units::show $illquad::vdba_block::phase_frequency Hz 3] \
                 $illquad::vdba_block::phase_corner $illquad::vdba_block::phase_row_deg]
             : ""}]

@@ -1,7 +1,8 @@
 # vdba block figures
 
 # Figures of the signed-off vdba block after extraction, from signoff run signoff/vdba.toml
-# (the Results table of the vdba datasheet), and its mismatch from make long.
+# (the Results table of the vdba datasheet; R5 and the phase from its report), and its
+# mismatch from make long at commit 0c191a5, whose block is the one signed off today.
 namespace eval illquad::vdba_block {
     variable gm 258.4e-6
     variable k_tt 1.572
@@ -14,10 +15,10 @@ namespace eval illquad::vdba_block {
 
     # R5 is whole units of the block's resistor, res_high_po 1.41 um x 7.6 um
     variable r5_units 3
-    variable r5_ohm 6090.0
+    variable r5_ohm 6084.67
 
     # lag of Gm at 1.59 MHz, its worst corner, and the block's own phase row
-    variable phase_deg -0.64
+    variable phase_deg -0.637
     variable phase_corner ss_hot
     variable phase_frequency 1.59e6
     variable phase_row_deg -1.0

@@ -38,18 +38,18 @@ illquad sizes only what the kit and the vdba block can build, and refuses anythi
 
 | Quantity | Range | Reason |
 |---|---|---|
-| Every resistor, R5 included | 2.03 kΩ to 203 kΩ | 1 to 100 units of the block's res_high_po (1.41 µm × 7.6 µm, 2.03 kΩ at tt), one width for every resistor |
+| Every resistor, R5 included | 2.028 kΩ to 202.8 kΩ | 1 to 100 units of the block's res_high_po (1.41 µm × 7.6 µm, 2.028 kΩ at tt), one width for every resistor |
 | Every capacitor | 5 pF to 20 pF | cap_mim_m3_1 arrays; below 5 pF the 0.15 pF that the block adds at VP moves f0 by more than 1.5 %, and above 20 pF two capacitors take half of the filter's area row |
-| f0 with the block's gm | 39.2 kHz to 2.48 MHz | the largest R with the largest C, and the block's lag of −0.64° at 1.59 MHz (ss_hot), which grows with f0 and reaches the −1.0° of its own phase row at 2.48 MHz |
-| f0 with `--gm` | 39.2 kHz to 22.2 MHz | the passives alone, because illquad does not know the lag of another VDBA |
+| f0 with the block's gm | 39.24 kHz to 2.496 MHz | the largest R with the largest C, and the block's lag of −0.637° at 1.59 MHz (ss_hot, `signoff run signoff/vdba.toml`), which grows with f0 and reaches the −1.0° of its own phase row at 2.496 MHz |
+| f0 with `--gm` | 39.24 kHz to 22.19 MHz | the passives alone, because illquad does not know the lag of another VDBA |
 
 A ratio that takes a component out of its range is refused as well, so the range of Q at a given gain is narrower than the topology allows.
 
 ### Stability and the design as built
 
-illquad refuses a design whose K reaches the limit where the filter loses its damping, after K is raised by the vdba block's rise of k from tt to its greatest corner (+1.84 % at ss_cold, `signoff run signoff/vdba.toml`) and then by the greatest of its 300 mismatch samples at tt (+2.48 %, 1.611 against 1.572, `make long`), +4.37 % in all. The limit is 3 for equal-component LP and HP and 5 for equal-component BP, and it depends on the ratio that illquad chooses: 1 + (1 + p)/m for LP and HP with first ratio m and second ratio p, and 3 + 2·R1/R3 for BP. So a BP design of ratio R1/R3 = 0.5 oscillates at K = 4, not 5.
+illquad refuses a design whose K reaches the limit where the filter loses its damping, after K is raised by the vdba block's rise of k from tt to its greatest corner (+1.84 % at ss_cold, `signoff run signoff/vdba.toml`) and then by the greatest of its 300 mismatch samples at tt (+2.48 %, 1.611 against 1.572, `make long` at commit 0c191a5, whose block is the one signed off today), +4.37 % in all. The limit is 3 for equal-component LP and HP and 5 for equal-component BP, and it depends on the ratio that illquad chooses: 1 + (1 + p)/m for LP and HP with first ratio m and second ratio p, and 3 + 2·R1/R3 for BP. So a BP design of ratio R1/R3 = 0.5 oscillates at K = 4, not 5.
 
-The block's R5 is whole resistor units, so illquad prints the design as built beside the ideal one: R5 rounded to whole units of 2.03 kΩ, and the K, f0, Q and gain that it gives with the block's Gm at tt after extraction (or the `--gm` that you give). The stability check holds the design as built too. The other components are printed as given, because their layout is not fixed yet.
+The block's R5 is whole resistor units, so illquad prints the design as built beside the ideal one: R5 rounded to whole units of 2.028 kΩ, and the K, f0, Q and gain that it gives with the block's Gm at tt after extraction (or the `--gm` that you give). The stability check holds the design as built too. The other components are printed as given, because their layout is not fixed yet.
 
 Bad input gets a one-line message on stderr and exit status 2, and nothing is written, also when standard output cannot be written. An existing `--out` file is replaced whole, through a temporary file beside it, and an `--out` that names a device or another special file is refused.
 
@@ -66,15 +66,15 @@ design: equal components, because the equal-component gain of Q 0.7071 is 4.0048
 | R2     | 10 kOhm        | 10 kOhm                        |
 | C3     | 10 pF          | 10 pF                          |
 | C4     | 10 pF          | 10 pF                          |
-| R5     | 6.1369 kOhm    | 3 units, 6.09 kOhm             |
-| K      | 1.5858         | 1.5737                         |
+| R5     | 6.1369 kOhm    | 3 units, 6.085 kOhm            |
+| K      | 1.5858         | 1.5723                         |
 | gm     | 258.4 uS       | 258.4 uS, the vdba block at tt |
 | f0     | 1.5915 MHz     | 1.5915 MHz                     |
-| Q      | 0.7071         | 0.70109                        |
-| gain   | 4.0048 dB      | 3.9382 dB                      |
+| Q      | 0.7071         | 0.70042                        |
+| gain   | 4.0048 dB      | 3.9306 dB                      |
 
 Q moves by 1.12 % for 1 % of K.
-As built, R5 is whole units of the vdba block's resistor (2.03 kOhm each at tt); the other parts are as given.
+As built, R5 is whole units of the vdba block's resistor (2.028 kOhm each at tt); the other parts are as given.
 ```
 
 ### Checks of the sizing
