@@ -27,9 +27,14 @@ signoff: netlist layout
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -q 'SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
-# guard ring of the input pair
+# guard ring and common centroid of the input pair
+#
+# Both rules run even where the first fails, so that one report shows both.
 check-guard: build/gds/vdba.gds
-	$(PYTHON_EXE) rules/guard_ring.py build/gds/vdba.gds --top vdba
+	@status=0; \
+	$(PYTHON_EXE) rules/guard_ring.py build/gds/vdba.gds --top vdba || status=1; \
+	$(PYTHON_EXE) rules/common_centroid.py build/gds/vdba.gds --top vdba || status=1; \
+	exit $$status
 
 # schematic checks of the design review: loop margin of the mirror at every corner
 .PHONY: check-schematic

@@ -11,6 +11,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly_resistor": (66, 13),
     "licon": (66, 44),
     "li1": (67, 20),
     "mcon": (67, 44),
@@ -27,10 +28,10 @@ LAYERS = {
     "psdm": (94, 20),
 }
 
-CONDUCTORS = ["poly", "source_drain", "tap", "li1", "met1", "met2", "met3", "met4", "met5"]
+CONDUCTORS = ["poly_wire", "source_drain", "tap", "li1", "met1", "met2", "met3", "met4", "met5"]
 
 STACK = [
-    ("poly", "licon"),
+    ("poly_wire", "licon"),
     ("source_drain", "licon"),
     ("tap", "licon"),
     ("licon", "li1"),
@@ -47,7 +48,7 @@ STACK = [
 ]
 
 # Labels are text on the drawing layer number with purpose 5 (label) or 16 (pin).
-LABEL_LAYERS = {"poly": 66, "li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
+LABEL_LAYERS = {"poly_wire": 66, "li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
 LABEL_DATATYPES = (5, 16)
 
 
@@ -124,6 +125,10 @@ def extract(layout, cell):
     # Split diffusion at the gates so a channel does not join source and drain
     regions["source_drain"] = regions["diff"] - regions["poly"]
     l2n.register(regions["source_drain"], "source_drain")
+
+    # Cut the body of each poly resistor so that it does not join its two ends
+    regions["poly_wire"] = regions["poly"] - regions["poly_resistor"]
+    l2n.register(regions["poly_wire"], "poly_wire")
 
     # Connect the stack and its labels
     for name in CONDUCTORS:
@@ -229,7 +234,7 @@ def main(argv):
     gates = ((poly & flat_region(layout, cell, "diff")) - nwell).merged()
     pair_gates = []
     for gate in gates.each():
-        names = net_names(l2n.probe_net(regions["poly"], inside_point(gate)))
+        names = net_names(l2n.probe_net(regions["poly_wire"], inside_point(gate)))
         for pair_net in arguments.pair_nets:
             if has_name(names, pair_net):
                 pair_gates.append((pair_net, gate))

@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as kdb
 
-DIFF, TAP, POLY, LICON = (65, 20), (65, 44), (66, 20), (66, 44)
+DIFF, TAP, POLY, LICON, POLY_RESISTOR = (65, 20), (65, 44), (66, 20), (66, 44), (66, 13)
 LI1, MCON, MET1, NSDM, PSDM = (67, 20), (67, 44), (68, 20), (93, 44), (94, 20)
 MET1_LABEL, MET1_PIN = (68, 5), (68, 16)
 
@@ -50,6 +50,31 @@ def nfet(cell, x, y):
             square(cell, LICON, side_x, contact_y_sd, CONTACT)
         box(cell, LI1, side_x - 0.085, y + 0.2, side_x + 0.085, y + WIDTH - 0.2)
     return contact_x, contact_y
+
+
+def dummy(cell, x, y, through_resistor=False):
+    """Draw an nfet whose gate, source and drain are one net, or meet only through a poly resistor."""
+    contact_x, contact_y = nfet(cell, x, y)
+
+    # Join source and drain on met1
+    for side_x in (x - 0.3, x + LENGTH + 0.3):
+        square(cell, MCON, side_x, y + 1.5, CONTACT)
+    box(cell, MET1, x - 0.415, y + 1.35, x + LENGTH + 0.415, y + 1.65)
+    if not through_resistor:
+        box(cell, MET1, contact_x - 0.175, y + 1.35, contact_x + 0.175, contact_y)
+        return
+
+    # Carry the gate's poly up through a resistor body to a contact joined to the source and drain
+    box(cell, POLY, x, y + WIDTH + 0.63, x + LENGTH, y + WIDTH + 1.6)
+    box(cell, POLY_RESISTOR, x - 0.1, y + WIDTH + 0.8, x + LENGTH + 0.1, y + WIDTH + 1.3)
+    box(cell, POLY, x - 0.09, y + WIDTH + 1.6, x + LENGTH + 0.09, y + WIDTH + 1.93)
+    top_y = y + WIDTH + 1.765
+    square(cell, LICON, contact_x, top_y, CONTACT)
+    square(cell, LI1, contact_x, top_y, 0.4)
+    square(cell, MCON, contact_x, top_y, CONTACT)
+    box(cell, MET1, x - 0.9, top_y - 0.23, contact_x + 0.23, top_y + 0.23)
+    box(cell, MET1, x - 0.9, y + 1.35, x - 0.6, top_y)
+    box(cell, MET1, x - 0.9, y + 1.35, x - 0.415, y + 1.65)
 
 
 def side_points(start, end, pitch):
@@ -133,6 +158,59 @@ CASES = {
 }
 
 
+# Each pair case: rows of (kind, gate left edge, shift down), kind a gate net, D a dummy, R a
+# dummy tied through a poly resistor, X a gate on another net
+UPPER, LOWER = 10.0, 5.0
+CROSS_QUAD = {
+    UPPER: [("D", 2.0), ("VP", 4.0), ("VN", 6.0), ("D", 8.0)],
+    LOWER: [("D", 2.0), ("VN", 4.0), ("VP", 6.0), ("D", 8.0)],
+}
+NARROW = [("D", 0.0), ("VP", 2.0, 0.44), ("VN", 4.0), ("VN", 6.0), ("VP", 8.0), ("D", 10.0)]
+WIDE = [("D", -0.75), ("VN", 1.25), ("VP", 3.75), ("VP", 6.25), ("VN", 8.75), ("D", 10.75)]
+
+PAIR_CASES = {
+    "cross_quad": CROSS_QUAD,
+    "separate_rows": {
+        UPPER: [("D", 2.0), ("VP", 4.0), ("VP", 6.0), ("D", 8.0)],
+        LOWER: [("D", 2.0), ("VN", 4.0), ("VN", 6.0), ("D", 8.0)],
+    },
+    "no_left_dummy": {UPPER: CROSS_QUAD[UPPER][1:], LOWER: CROSS_QUAD[LOWER]},
+    "no_right_dummy": {UPPER: CROSS_QUAD[UPPER], LOWER: CROSS_QUAD[LOWER][:-1]},
+    "offset_inside": {UPPER: CROSS_QUAD[UPPER], LOWER: [("D", 2.0), ("VN", 4.0, 0.19), ("VP", 6.0), ("D", 8.0)]},
+    "offset_past": {UPPER: CROSS_QUAD[UPPER], LOWER: [("D", 2.0), ("VN", 4.0, 0.21), ("VP", 6.0), ("D", 8.0)]},
+    "pitch_least_upper": {UPPER: NARROW, LOWER: WIDE},
+    "pitch_least_lower": {UPPER: WIDE, LOWER: NARROW},
+    "other_nearer": {UPPER: [("D", 0.0), ("X", 2.0)] + CROSS_QUAD[UPPER][1:], LOWER: CROSS_QUAD[LOWER]},
+    "dummy_nearer": {UPPER: [("X", 0.0), ("D", 2.0)] + CROSS_QUAD[UPPER][1:], LOWER: CROSS_QUAD[LOWER]},
+    "dummy_gap_2_05": {UPPER: [("D", 1.8)] + CROSS_QUAD[UPPER][1:], LOWER: CROSS_QUAD[LOWER]},
+    "dummy_gap_1_95": {UPPER: [("D", 1.9)] + CROSS_QUAD[UPPER][1:], LOWER: CROSS_QUAD[LOWER]},
+    "resistor_tie": {UPPER: [("R", 2.0)] + CROSS_QUAD[UPPER][1:], LOWER: CROSS_QUAD[LOWER]},
+    "one_per_row": {
+        UPPER: [("D", 2.0), ("VP", 4.0), ("D", 6.0)],
+        LOWER: [("D", 2.0), ("VN", 4.0), ("D", 6.0)],
+    },
+    "no_vn": {
+        UPPER: [("D", 2.0), ("VP", 4.0), ("INN", 6.0), ("D", 8.0)],
+        LOWER: [("D", 2.0), ("INN", 4.0), ("VP", 6.0), ("D", 8.0)],
+    },
+}
+
+
+def make_pair_case(name, rows):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    for row_y, devices in rows.items():
+        for kind, x, *shift in devices:
+            y = row_y - (shift[0] if shift else 0.0)
+            if kind in ("D", "R"):
+                dummy(top, x, y, through_resistor=kind == "R")
+            else:
+                contact_x, contact_y = nfet(top, x, y)
+                label(top, "BN" if kind == "X" else kind, contact_x, contact_y, False)
+    return layout
+
+
 def make_case(name, hole, devices, y, ring_options=None, hierarchy=False):
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -173,6 +251,11 @@ def main(argv):
                            case.get("hierarchy", False))
         path = os.path.join(folder, f"{name}.gds")
         layout.write(path)
+        print(f"make_cases: wrote {path}")
+
+    for name, rows in PAIR_CASES.items():
+        path = os.path.join(folder, f"{name}.gds")
+        make_pair_case(name, rows).write(path)
         print(f"make_cases: wrote {path}")
 
     # Write an empty file, a text file and a cut-off GDS under GDS names
