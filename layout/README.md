@@ -67,6 +67,15 @@ The n-well ring reaches 0.4 um outside the deep n-well (nwell.5) and 1.1 um insi
 asks 1.03 um). The dummies have all four terminals on t. The strip's ends carry its pins, one
 rising into each channel.
 
+LVS does not see the dummies, because netgen drops a device whose terminals are all shorted. A
+schematic without its dummies still matches this layout. The common-centroid rule of
+`make check-guard` (`rules/common_centroid.py`) checks them instead: at each end of each row,
+the nearest gate beyond the outer pair gate must lie within 2 um and be tied gate to source and
+drain. The same rule checks that the VP devices and the VN devices share one centroid within
+0.05 of the pair's pitch, which neither LVS nor the mismatch benches would notice, because
+mismatch sampling has no gradient. Its options and the reasons for both bounds are in the user
+guide Rules of the input pair, section Common-centroid rule.
+
 The body tap is a single open strip on purpose. `rules/guard_ring.py` judges each pair gate
 against the innermost closed p+ tap ring around it, and a closed ring of t taps would hide the
 VSS ring from it. The strip also keeps every n diffusion of the pocket within Magic's LU.2.1
@@ -78,7 +87,10 @@ and resistors and stop 0.3 um outside the VSS ring.
 
 The guard ring is drawn by one block of `layout/vdba_pair.tcl`, from `# Draw the guard ring` to
 the line before `# Report the cell`. Without it, the layout still builds and passes DRC and LVS,
-but `make check-guard` fails, which `tests/faults/guard_ring_deleted.patch` checks.
+but `make check-guard` fails, which `tests/faults/guard_ring_deleted.patch` checks. The order of
+the rows is set by `pair_rows` in the same script. With VP in one row and VN in the other, the
+layout again passes DRC and LVS, and the common-centroid rule fails, which
+`tests/faults/cross_quad_undone.patch` checks.
 
 ## Resistors
 
@@ -139,9 +151,10 @@ Magic would draw the second device into the first one's cell, and LVS would find
     make netlist layout
 
 writes `build/gds/vdba.gds` and `build/mag/*.mag` (log in `build/mag/vdba.log`) in a few seconds.
-You check the guard ring with `make check-guard`, which runs
+You check the guard ring and the common centroid with `make check-guard`, which runs
 
     $PYTHON_EXE rules/guard_ring.py build/gds/vdba.gds --top vdba
+    $PYTHON_EXE rules/common_centroid.py build/gds/vdba.gds --top vdba
 
 and DRC, LVS, extraction and the planted faults with `signoff run signoff/vdba.toml`.
 
@@ -168,8 +181,9 @@ All seven are labelled in the top cell with `port make`, on met2.
 | DRC | pass vdba: no violation | `signoff run signoff/vdba.toml -v` |
 | LVS | pass vdba: 65 devices and 7 ports match | `signoff run signoff/vdba.toml -v` |
 | PEX | pass vdba: 984 fF and 0 resistors of wiring | `signoff run signoff/vdba.toml -v` |
-| faults | PASS, 3 of 3 items passed | `signoff run signoff/vdba.toml -v` |
+| faults | PASS, 4 of 4 items passed | `signoff run signoff/vdba.toml -v` |
 | guard ring | guard ring: PASS (8 pair gates inside a closed VSS ring), each gate 11.155 um from ring 6 | `make check-guard` |
+| common centroid | common centroid: PASS (4 pair devices in 2 rows share one centroid, each row between dummies), centroids 0.000 um apart (bound 0.284 um), dummies 1.380 um from the pair | `make check-guard` |
 
 The drc item runs Magic's full rules and the kit's KLayout deck. The faults item planted each bug
 in a copy and saw it caught:
@@ -179,3 +193,10 @@ in a copy and saw it caught:
 | `pair_w_halved` | spec:k: 1.26732 (at least 1.5, at most 1.675) at ff_hot |
 | `guard_ring_deleted` | the command exited with 2 and printed 'guard ring: FAIL' |
 | `startup_disabled` | spec:startup_supply: 0.000163293 uA (at least 60, at most 220) at ss_cold |
+| `cross_quad_undone` | the command exited with 2 and printed 'common centroid: FAIL: VP and VN centroids are' (10.580 um apart, over 0.284 um, in `make check-guard` on a patched copy) |
+
+Each planted patch in `tests/faults/` holds hunks without context lines (the `diff -U0` form,
+which `patch -p1` applies), so it depends only on the lines it changes. A patch whose context
+held the dummies of the schematic would otherwise fail to apply once they are gone, and its
+fault run would stop on the patch rather than test the change it plants. `pair_w_halved.patch`
+applies with `patch -p1 --dry-run` on a copy whose schematic has no dummies.
