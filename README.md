@@ -9,7 +9,7 @@ illquad sizes a continuous-time biquad built around one voltage differencing buf
 | `make signoff` | the main job: exports every netlist from its xschem schematic, builds every layout with Magic from its Tcl script, and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | builds the gm/ID tables if they are missing (`make tables`), runs the project's tests and ends with a line `N passed, N failed` |
 
-Other targets are `make tables` (the gm/ID tables under build/tables, `JOBS=N` ngspice runs at a time; 5 min 4 s on two cores), `make netlist`, `make layout`, `make check-guard` (the guard-ring rule of the input pair on the built GDS), `make check-schematic` (the phase margin of the transconductor's mirror loop on the schematic at every corner), `make long` (the long form of the benches, with 300 mismatch samples) and `make crossings` (the crossings of the specification's ranges, outside CI). You run one attempt of the transconductor's noise study with `bash study/run_attempt.sh N`, and the vdba block scaled in supply against noise with `bash study/scale.sh S [S ...]` (see the datasheet's section Supply and Gm).
+Other targets are `make tables` (the gm/ID tables under build/tables, `JOBS=N` ngspice runs at a time; 5 min 4 s on two cores), `make netlist`, `make layout`, `make check-guard` (the guard-ring and common-centroid rules of the input pair on the built GDS), `make check-schematic` (the phase margin of the transconductor's mirror loop on the schematic at every corner), `make long` (the long form of the benches, with 300 mismatch samples) and `make crossings` (the crossings of the specification's ranges, outside CI). You run one attempt of the transconductor's noise study with `bash study/run_attempt.sh N`, and the vdba block scaled in supply against noise with `bash study/scale.sh S [S ...]` (see the datasheet's section Supply and Gm).
 
 ## Sizing a filter
 
@@ -104,7 +104,7 @@ To install, run `bash .ci/run`. It installs the Debian packages (tcl, tcllib) an
 | layout/ | Magic Tcl scripts, one for each cell |
 | bin/, lib/illquad/ | the `illquad` command and its Tcl package: filter sizing, gm/ID sweeps and lookup, vdba sizing |
 | benches/ | ngspice decks and post scripts that signoff runs, and the checks of illquad against the paper and an ideal-VDBA deck |
-| rules/ | the guard-ring rule |
+| rules/ | the guard-ring and common-centroid rules |
 | signoff/ | configurations, copies of the locked limits, the pending list |
 | doc/ | datasheets, the noise study and the design review table |
 | tests/ | tests, with the project's own inputs in tests/cases/, files taken from elsewhere in tests/fixtures/ and planted faults in tests/faults/ |

@@ -63,7 +63,7 @@ Every binding row and every own row is met. k at ff_hot keeps 0.018 above the ro
 
 The stretch rows are the design's own budget for the block, its share of the rows of the low-pass filter, and they are missed where the table shows it. THD within −46 dB (`thd_budget`) is asked because the second harmonics of the transconductor and the TIA add nearly in phase, and together they must stay under the low-pass THD row of −40 dB. It is missed at tt_cold and ss_cold, by at most 1.7 dB. The design also holds THD to −44 dB at every corner and crossing, so that the TIA's crossover distortion keeps room under that row. That is met at every corner and missed by 0.31 dB at the crossing of ss −40 C and 1.71 V (see below). Noise within 20 nV/√Hz (`noise_budget`) is the block's part of the low-pass noise row of 200 µVrms, whose rest goes to the TIA, R5, R1, R2 and the level shift. It is missed at the three 125 C corners, by at most 20 % (23.9 nV/√Hz at ss_hot). Supply within 150 µA (`supply_budget`), the block's share of the low-pass supply row of 300 µA, is missed at the three 125 C corners. Because a constant-gm bias draws most at ff_hot, the design allows the block up to 190 µA there, which leaves 110 µA of that row for the TIA, the level shift and its V/R generator. The block misses this by 27.3 µA, because the THD at the cold corners needs the tail current that a constant-gm bias raises by a factor of 2.1 from ss_cold to ff_hot. Noise and supply trade through Gm, as the next section shows. The attempts at the output topology are recorded in [Noise study of the VDBA transconductor](vdba_noise_study.md).
 
-The layout is 140.7 µm × 61.7 µm (8,669 µm² by signoff's figure). It is clean in DRC (Magic's full rules and the kit's KLayout deck) and matches its schematic in LVS. The input pair is a cross-quad with a dummy at both ends of each row inside a deep n-well pocket, and a closed p+ guard ring on VSS surrounds the pocket, which `make check-guard` checks. The floorplan is given in [vdba layout](../layout/README.md).
+The layout is 140.7 µm × 61.7 µm (8,669 µm² by signoff's figure). It is clean in DRC (Magic's full rules and the kit's KLayout deck) and matches its schematic in LVS. The input pair is a cross-quad with a dummy at both ends of each row inside a deep n-well pocket, and a closed p+ guard ring on VSS surrounds the pocket. `make check-guard` runs two layout rules on it: the guard-ring rule, and the common-centroid rule, which finds the VP and VN centroids 0.000 µm apart against its bound of 0.284 µm (a twentieth of the pair's 5.670 µm pitch) and a dummy 1.38 µm beyond each row end. LVS does not see the dummies, because netgen drops shorted devices, so the common-centroid rule is what checks them. The floorplan is given in [vdba layout](../layout/README.md).
 
 ## Supply and Gm
 
@@ -121,8 +121,9 @@ The signed benches read top-level nets and their own sources only, so they run o
 | Input-pair W halved | patch of the pair's schematic description and its layout script | spec:k, k from 1.267 to 1.409 at the seven corners |
 | Guard ring deleted | patch of the pair's layout script | `make check-guard` |
 | Start-up diode disabled | patch of the reference's description and the top layout script | spec:startup_supply, the reference stays off at all seven corners |
+| Cross-quad undone (VP devices in one row, VN in the other) | patch of the pair's layout script | `make check-guard`, whose common-centroid rule finds the centroids 10.580 µm apart; every row and LVS pass |
 
-The halved pair lowers k by 12 % to 17 %, and the Q = 1/(3 − K) that it would give the low-pass filter stays below the specification's 0.64 at every corner. From the gm bench on the extracted layout of a copy with the patch applied:
+Each patch holds only the lines it changes, with no context, so that it still applies after an unrelated edit of the same file. The halved pair lowers k by 12 % to 17 %, and the Q = 1/(3 − K) that it would give the low-pass filter stays below the specification's 0.64 at every corner. From the gm bench on the extracted layout of a copy with the patch applied:
 
 | Corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
