@@ -31,10 +31,11 @@ signoff: netlist layout
 check-guard: build/gds/vdba.gds
 	$(PYTHON_EXE) rules/guard_ring.py build/gds/vdba.gds --top vdba
 
-# schematic checks of the design review: loop margin of the mirror at every corner
+# schematic checks of the design review at every corner: the mirror's loop
+# margin and each device's saturation margin over the swing
 .PHONY: check-schematic
 check-schematic: netlist
-	signoff sim signoff/vdba_check.toml loop --schematic --samples 0
+	signoff sim signoff/vdba_check.toml loop check --schematic --samples 0
 
 # gm/ID tables of the nfet and pfet at every corner, JOBS ngspice runs at a time
 JOBS ?= $(shell nproc)

@@ -37,9 +37,45 @@ proc noise_shares {path} {
     return [lsort -real -decreasing -index 1 $rows]
 }
 
+# sum of the shares of each group, whose patterns match device names
+#
+# A pattern that matches no device fails, so that a renamed device is never
+# read as a share of 0 %.
+proc group_shares {rows groups} {
+    set sums {}
+    dict for {group patterns} $groups {
+        set counted {}
+        set sum 0.0
+        foreach pattern $patterns {
+            set found 0
+            foreach row $rows {
+                lassign $row device share
+                if {![string match $pattern $device]} continue
+                incr found
+                if {$device in $counted} continue
+                lappend counted $device
+                set sum [expr {$sum + $share}]
+            }
+            if {!$found} {error "noise shares: no device $pattern of group $group"}
+        }
+        lappend sums $group $sum
+    }
+    return $sums
+}
+
+# groups too small to show device by device
+set share_groups {
+    tail_filter {xgm.xrf* xgm.xcf}
+    tail_sink {xgm.xmk}
+    reference {xref.*}
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {noise_shares [lindex $argv 0]} rows]} {
-        puts stderr $rows
+    if {[catch {
+        set rows [noise_shares [lindex $argv 0]]
+        set groups [group_shares $rows $share_groups]
+    } problem]} {
+        puts stderr $problem
         exit 1
     }
     set sum 0.0
@@ -49,4 +85,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {$share >= 0.05} {puts [format "share_%s = %.2f" [string map {. _} $device] $share]}
     }
     puts [format "share_sum = %.2f" $sum]
+    foreach {group share} $groups {
+        puts [format "group_%s = %.3f" $group $share]
+    }
 }
