@@ -9,7 +9,7 @@ illquad sizes a continuous-time biquad built around one voltage differencing buf
 | `make signoff` | the main job: exports every netlist from its xschem schematic, builds every layout with Magic from its Tcl script, and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | builds the gm/ID tables if they are missing (`make tables`), runs the project's tests and ends with a line `N passed, N failed` |
 
-Other targets are `make tables` (the gm/ID tables under build/tables, `JOBS=N` ngspice runs at a time; 5 min 4 s on two cores), `make netlist`, `make layout`, `make check-guard` (the guard-ring and common-centroid rules of the input pair on the built GDS), `make check-schematic` (the phase margin of the transconductor's mirror loop on the schematic at every corner), `make long` (the long form of the benches, with 300 mismatch samples) and `make crossings` (the crossings of the specification's ranges, outside CI). You run one attempt of the transconductor's noise study with `bash study/run_attempt.sh N`, and the vdba block scaled in supply against noise with `bash study/scale.sh S [S ...]` (see the datasheet's section Supply and Gm).
+Other targets are `make tables` (the gm/ID tables under build/tables, `JOBS=N` ngspice runs at a time; 5 min 4 s on two cores), `make netlist`, `make layout`, `make check-guard` (the guard-ring and common-centroid rules of the input pair on the built GDS), `make check-schematic` (the phase margin of the transconductor's mirror loop and each device's saturation margin over the swing, on the schematic at every corner), `make long` (the long form of the benches, with 300 mismatch samples) and `make crossings` (the crossings of the specification's ranges, outside CI). You run one attempt of the transconductor's noise study with `bash study/run_attempt.sh N`, and the vdba block scaled in supply against noise with `bash study/scale.sh S [S ...]` (see the datasheet's section Supply and Gm).
 
 ## Sizing a filter
 
