@@ -166,3 +166,41 @@ Review of the follower-held mirror
      - serious
      - The TIA is to be sized from the gm/ID tables for its noise line, with its current taken from other lines. The vdba block's follower is already biased by a small sink from the reference instead of its 20 kOhm resistor.
      - The TIA is not built yet. Rows ``noise`` and ``supply`` of ``signoff/biquad_lp.toml`` at ss_hot and ff_hot will cover it, and its sizing is listed as ``illquad:device_sizing`` on ``signoff/pending``.
+
+Review of the whole-filter probe
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - With low passives, slow transistors draw more at 125 C than fast ones: the whole-filter probe draws 308.6 uA at ss 125 C with low passives against 299.4 uA at ff_hot, and no locked corner pairs ss with low passives.
+     - serious
+     - The supply is held at the worst of the locked corners and the crossings, and the crossings of the filter include ss 125 C with low passives.
+     - The low-pass block is not built yet. Row ``supply`` of ``signoff/biquad_lp.toml`` and the filter's crossings will cover it; ``illquad:crossings`` stands on ``signoff/pending``.
+   * - 25
+     - At ss -40 C and 1.71 V the probe's THD is -39.8 dB, and at ff 125 C and 1.71 V its gain is 3.52 dB, before extraction takes some Gm.
+     - serious
+     - The filter's margins are set at the worst of the corners and the crossings, and the crossings run with every attempt of the filter's study.
+     - The low-pass block is not built yet. Rows ``thd`` and ``gain`` of ``signoff/biquad_lp.toml`` and the filter's crossings will cover it.
+   * - 26
+     - In the follower-held mirror the input pfet's Vsd is the mirror pfet's Vsg less the follower's Vgs, so a mirror pfet of lower Vsg starves it (18 mV against 171 mV of Vdsat at ff_hot with the mirror pfets at L = 0.15 um).
+     - serious
+     - The mirror input device's margin over the swing is a row of the check configuration, with the other devices of the signal path.
+     - Row ``mirror_input_margin`` of ``signoff/vdba_check.toml``, run by ``make check-schematic`` in CI: 81.3 mV at ff_hot against 15 mV, and -179.9 mV on a copy with the mirror pfets at L = 0.15 um, which fails the target.
+   * - 27
+     - The probe's quieter filters use ideal 6 MOhm resistors, about 10,000 um2 of res_high_po each at the narrowest width, and about 33,600 um2 of MOS capacitance, with time constants near 0.7 ms that a 100 us power-up bench does not cover.
+     - serious
+     - Every filter is built of kit devices and priced in area, and the power-up bench of the filter runs for several of its slowest time constants.
+     - The low-pass block is not built yet. Its area row and its start-up rows after extraction will cover it.
+   * - 28
+     - The probe's vdba is not the signed-off block (scaled by 0.9, mirror degeneration x1.5, tail-gate capacitor x4, two 8.8 pF leads); the block as signed off draws 320.1 uA in the filter.
+     - serious
+     - Whatever the filter's study changes in the vdba block is signed off again on the block's own rows.
+     - ``signoff run signoff/vdba.toml`` on the vdba of the study's best set. The study has not run yet.
