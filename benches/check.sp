@@ -38,6 +38,8 @@ foreach device xm1a xm1b xm2a xm2b
 end
 let startup_na = abs(@m.xdut.xref.xms1$nfet$id)*1e9
 echo "startup_na = $&startup_na"
+let mirror_drop_v = v(vdd) - v(xdut.xgm.m2)
+echo "mirror_drop_v = $&mirror_drop_v"
 set core = "$&v(p)"
 let bottom = v(p) - 0.2
 let top = v(p) + 0.2

@@ -31,10 +31,20 @@ proc illquad::lut::table {device corner} {
     if {[info exists cache($path)]} {
         return $cache($path)
     }
-    set token [load $path]
+
+    # name the command that rebuilds a missing or damaged table
+    #
+    # make tables only compares file times, so it leaves a damaged table in place.
+    set rebuild "bin/illquad lut --device $device --corner $corner"
+    if {[catch {load $path} token options]} {
+        if {[dict get $options -errorcode] eq {ILLQUAD INPUT}} {
+            illquad::refuse "$token; [expr {[file exists $path] ? "rebuild" : "build"}] it with $rebuild"
+        }
+        return -options $options $token
+    }
     set meta [meta $token]
     if {[dict get $meta device] ne "sky130_fd_pr__$device" || [dict get $meta corner] ne $corner} {
-        illquad::refuse "table $path holds [dict get $meta device] at [dict get $meta corner], not $device at $corner"
+        illquad::refuse "table $path holds [dict get $meta device] at [dict get $meta corner], not $device at $corner; rebuild it with $rebuild"
     }
     set cache($path) $token
     return $token
@@ -57,7 +67,7 @@ proc illquad::lut::load {path} {
     variable logarithmic
     set kit $illquad::lut::sweep::kit
     if {![file isfile $path]} {
-        illquad::refuse "no table $path (make tables builds it)"
+        illquad::refuse "no table $path"
     }
     set channel [open $path]
     set text [read $channel]

@@ -5,6 +5,19 @@ package require json::write
 namespace eval illquad::vdba {
     variable boltzmann 1.380649e-23
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable limits [file join $root signoff vdba.limits.toml]
+
+    # an asked x is met where the design's x at tt lies within 2 % of it
+    #
+    # One degeneration unit more or less moves x by far more than that, and
+    # the predicted x at tt lies within 0.4 % of the check bench.
+    variable x_tolerance 0.02
+
+    # devices whose margin over Vdsat is predicted, as the check bench names them
+    variable swing_devices {
+        xm1a "the pair's VP side" xm2a "the pair's VN side" xmk "the tail"
+        xmp1 "the mirror's input" xmp2 "the mirror's output" xmf "the follower" xmfs "the follower's sink"
+    }
 
     # corners of the vdba specification: process, temperature, passives
     variable corners {
@@ -25,6 +38,7 @@ namespace eval illquad::vdba {
         pair_length 2
         pair_fingers 2
         degeneration_x 1.85
+        x_asked 0
         mirror_drop 0.28
         mirror_gm_id 15.5
         mirror_length 0.5
@@ -98,17 +112,37 @@ proc illquad::vdba::unit_resistance {corner} {
         puts $channel ".end"
         close $channel
         if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log.part 2>&1 && mv run.log.part run.log"} problem]} {
-            error "illquad vdba: ngspice failed on the resistor unit at $corner: $problem"
+            return -code error -errorcode {ILLQUAD RUN} "ngspice failed on the resistor unit at $corner, see [file join $folder run.log.part]"
         }
     }
     set channel [open $log]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^unit_ohm = ([0-9.eE+-]+)$} $text -> value] || ![string is double -strict $value] || $value <= 0} {
-        error "illquad vdba: no resistance of the unit in $log"
+
+    # refuse a cache that gives no resistance, and say how to rebuild it
+    #
+    # The cache is only written after ngspice ends well, so a bad value is a
+    # damaged file or a broken model, and a new run is the cure for both.
+    set rebuild "delete its folder (rm -r $folder) and run again to rebuild it"
+    if {![regexp -line {^unit_ohm = (\S+)\s*$} $text -> value]} {
+        illquad::refuse "the resistor unit cache $log has no line 'unit_ohm = VALUE': $rebuild"
+    }
+    if {![finite $value] || $value <= 0} {
+        illquad::refuse "the resistor unit cache $log gives unit_ohm = $value, not a resistance above zero: $rebuild"
     }
     set resistance($corner) $value
     return $value
+}
+
+# whether a value is a finite number
+proc illquad::vdba::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}]
+}
+
+# a value as a format shows it, or as given where it is not a finite number
+proc illquad::vdba::shown {pattern value} {
+    if {![finite $value]} {return $value}
+    return [format $pattern $value]
 }
 
 # finger width of a device as the tables take it
@@ -259,15 +293,48 @@ proc illquad::vdba::size {targets} {
         r5_units $r5_units]]
     dict unset sizes ref_ratio
 
-    # R_B units whose predicted Gm at tt lies nearest the target
+    # R_B units whose predicted Gm at tt lies nearest the target, among those that are physical
     set trials {}
+    set refusals {}
     foreach candidate [list [expr {$rb_units - 1}] $rb_units [expr {$rb_units + 1}]] {
         if {$candidate < 1} continue
         dict set sizes ref_resistor_units $candidate
-        set predicted [dict get [predict $sizes tt $vdd] gm_us]
-        lappend trials [list $candidate [expr {abs($predicted*1e-6 - $gm)}]]
+        if {[catch {predict $sizes tt $vdd} predicted options]} {
+            if {[dict get $options -errorcode] ne {ILLQUAD INPUT}} {
+                return -options $options $predicted
+            }
+            dict set refusals $candidate $predicted
+            continue
+        }
+        lappend trials [list $candidate [expr {abs([dict get $predicted gm_us]*1e-6 - $gm)}] $predicted]
     }
-    dict set sizes ref_resistor_units [lindex [lsort -real -index 1 $trials] 0 0]
+    if {![llength $trials]} {
+        illquad::refuse [expr {[dict exists $refusals $rb_units] ? [dict get $refusals $rb_units] : [lindex $refusals end]}]
+    }
+    lassign [lindex [lsort -real -index 1 $trials] 0] chosen distance at_tt
+    dict set sizes ref_resistor_units $chosen
+
+    # refuse an asked x that the whole degeneration units do not give
+    #
+    # With Gm and the unit fixed, each count of units gives one x, so the
+    # sizing's rounding would otherwise return another x than the one asked.
+    # Without --x, x is the design's own and the report prints it.
+    variable x_tolerance
+    set design_x [dict get $at_tt x]
+    if {$x_asked && abs($design_x/$degeneration_x - 1.0) > $x_tolerance} {
+        set reached {}
+        for {set count 1} {$count <= 64} {incr count} {
+            set share [expr {(1.0 + $eta)*$gm*$count*$unit}]
+            if {1.0 - $share <= 0.05} break
+            if {$count == $units} {
+                lappend reached [format "%.3g with %d unit%s a side" $design_x $count [expr {$count == 1 ? "" : "s"}]]
+            } else {
+                lappend reached [format "about %.3g with %d units a side" [expr {$share/(1.0 - $share)}] $count]
+            }
+        }
+        illquad::refuse [format "x %g is not in reach at Gm %.4g uS: whole degeneration units give x %s" \
+            $degeneration_x [expr {$gm*1e6}] [join $reached {, or }]]
+    }
     return $sizes
 }
 
@@ -374,6 +441,10 @@ proc illquad::vdba::predict {sizes corner {vdd 1.8}} {
     # supply: three reference branches, the tail, the follower and the current out of z
     set supply [expr {3.0*$reference + $tail + $follower_current + $z_current}]
 
+    # refuse currents that no circuit of these sizes carries, before the figures that assume them
+    physical $corner [dict create "reference current" $reference "tail current" $tail \
+        "pair side current" $side "follower current" $follower_current "supply current" $supply]
+
     # noise of the four groups of the study's model, with the tables' noise columns
     set four_kt [expr {4.0*$boltzmann*$kelvin}]
     set gamma_pair [expr {[dict get $pair thermal] + [dict get $pair flicker_w]*$pair_width/($four_kt*$gm_side/2.0)}]
@@ -394,10 +465,122 @@ proc illquad::vdba::predict {sizes corner {vdd 1.8}} {
     set phase [expr {[mirror_phase 1.59e6 $sizes $mirror $follower $pair_a $gm_mirror $mirror_resistance $follower_current]
         + [pair_phase 1.59e6 $sizes $pair $gm_side $rs]}]
 
-    return [dict create corner $corner gm_us [expr {$gm*1e6}] k [expr {$gm*$r5_units*$unit}] \
+    # least Vds over Vdsat of every device over the swing at VP
+    set bias [dict create vbn $vbn rs $rs mirror_resistance $mirror_resistance \
+        follower_current $follower_current gm_side $gm_side x $x vt $vt va $va]
+    set margins [swing_margins $sizes $corner $vdd $bias]
+
+    return [dict merge [dict create corner $corner gm_us [expr {$gm*1e6}] k [expr {$gm*$r5_units*$unit}] \
         idd_ua [expr {$supply*1e6}] noise_nv [expr {sqrt($noise)*1e9}] phase_deg $phase \
-        cin_pf [expr {$cin*1e12}] x $x reference_ua [expr {$reference*1e6}] tail_ua [expr {$tail*1e6}] \
-        vt_v $vt va_v $va vg_v $vg z_ua [expr {$z_current*1e6}]]
+        cin_pf [expr {$cin*1e12}] x $x pair_gm_id [dict get $pair gm_id] \
+        mirror_drop_v [expr {$side*$mirror_resistance}] reference_ua [expr {$reference*1e6}] \
+        tail_ua [expr {$tail*1e6}] vt_v $vt va_v $va vg_v $vg z_ua [expr {$z_current*1e6}]] $margins]
+}
+
+# refuse a corner where a current is not a finite number above zero
+proc illquad::vdba::physical {corner currents} {
+    dict for {name value} $currents {
+        if {![finite $value]} {
+            illquad::refuse "the $name at $corner is not a number ($value): the operating point is not physical"
+        }
+        if {$value <= 0} {
+            illquad::refuse [format "the %s at %s is %.4g uA: the operating point is not physical" $name $corner [expr {$value*1e6}]]
+        }
+    }
+}
+
+# least Vds over Vdsat of every device with VP at the core level and 0.2 V either side, in mV
+proc illquad::vdba::swing_margins {sizes corner vdd bias} {
+    variable swing_devices
+    set least {}
+    foreach offset {-0.2 0.0 0.2} {
+        dict for {device margin} [margins_at $sizes $corner $vdd $bias $offset] {
+            if {![dict exists $least $device] || $margin < [dict get $least $device]} {
+                dict set least $device $margin
+            }
+        }
+    }
+    set result {}
+    foreach device [dict keys $swing_devices] {
+        dict set result vds_margin_${device}_mv [expr {1e3*[dict get $least $device]}]
+    }
+    return $result
+}
+
+# Vds over Vdsat of every device with VP moved from the core level, VN held
+#
+# The pair's split is solved by Newton steps on the VP side's gate loop, the
+# slope being that of both degenerated sides in series, 2(1 + x)/gm. The tail
+# follows its own Vds, and node a follows the VN side's current through the
+# mirror and the follower. The mirror's output carries the VN side's current.
+proc illquad::vdba::margins_at {sizes corner vdd bias offset} {
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    dict with sizes {}
+    dict with bias {}
+    set vcm [expr {$vdd/2.0}]
+    set vcore [expr {$vdd/2.0 + 0.3}]
+    set vp [expr {$vcore + $offset}]
+    set pair_finger [finger $pair_width $pair_fingers]
+    set tail_finger [finger $tail_width $tail_fingers]
+    set mirror_finger [finger $mirror_width $mirror_fingers]
+    set follower_finger [finger $follower_width $follower_fingers]
+    set sink_finger [finger $follower_sink_width 1]
+    set slope [expr {2.0*(1.0 + $x)/$gm_side}]
+
+    # solve the split of the tail between both sides
+    set split 0.0
+    for {set pass 0} {$pass < 16} {incr pass} {
+        set tail [expr {$tail_width*[column $nfet $corner $sink_length $vbn [grid $vt 0.1 1.2] 0 id_w $tail_finger]}]
+        set half [expr {$tail/2.0}]
+        set split [expr {max(-0.98*$half, min(0.98*$half, $split))}]
+        set current_p [expr {$half + $split}]
+        set current_n [expr {$half - $split}]
+
+        # VN side sets the tail node
+        set drop_n [expr {$current_n*$rs}]
+        set vds_n [expr {$va - $vt - $drop_n}]
+        set vgs_n [vgs_for $nfet $corner $pair_length [expr {$current_n/2.0/$pair_width}] [grid $vds_n 0.1 1.2] [grid $drop_n 0 0.6] $pair_finger]
+        set vt [expr {$vcore - $vgs_n - $drop_n}]
+
+        # VP side's gate loop, short or over VP
+        set drop_p [expr {$current_p*$rs}]
+        set vds_p [expr {$vcm - $vt - $drop_p}]
+        set vgs_p [vgs_for $nfet $corner $pair_length [expr {$current_p/2.0/$pair_width}] [grid $vds_p 0.1 1.2] [grid $drop_p 0 0.6] $pair_finger]
+        set miss [expr {$vt + $drop_p + $vgs_p - $vp}]
+
+        # mirror input, its gate g and node a at the VN side's current
+        set vm [expr {$vdd - $current_n*$mirror_resistance}]
+        set vsd_in [expr {$vm - $va}]
+        set vsg [vgs_for $pfet $corner $mirror_length [expr {$current_n/$mirror_width}] [grid $vsd_in 0.1 1.2] 0 $mirror_finger]
+        set vg [expr {$vm - $vsg}]
+        set vds_follower [expr {$vdd - $vg}]
+        set vgs_follower [vgs_for $nfet $corner $follower_length [expr {$follower_current/$follower_width}] \
+            [grid $vds_follower 0.1 1.2] [grid $vg 0 0.6] $follower_finger]
+        set va [expr {$vg + $vgs_follower}]
+
+        set split [expr {$split - $miss/$slope}]
+        if {abs($miss) < 1e-6} break
+    }
+    set vds_p [expr {$vcm - $vt - $drop_p}]
+    set vds_n [expr {$va - $vt - $drop_n}]
+    set vsd_in [expr {$vm - $va}]
+    set vsd_out [expr {$vdd - $current_n*$mirror_resistance - $vcm}]
+
+    # Vdsat of each device at its own bias
+    set margins {}
+    foreach {device type length vgs vds vsb width} [list \
+            xm1a $nfet $pair_length $vgs_p $vds_p $drop_p $pair_finger \
+            xm2a $nfet $pair_length $vgs_n $vds_n $drop_n $pair_finger \
+            xmk $nfet $sink_length $vbn $vt 0 $tail_finger \
+            xmp1 $pfet $mirror_length $vsg $vsd_in 0 $mirror_finger \
+            xmp2 $pfet $mirror_length $vsg $vsd_out 0 $mirror_finger \
+            xmf $nfet $follower_length $vgs_follower $vds_follower $vg $follower_finger \
+            xmfs $nfet $sink_length $vbn $vg 0 $sink_finger] {
+        set vdsat [column $type $corner $length $vgs [grid $vds 0.1 1.2] [grid $vsb 0 0.6] vdsat $width]
+        dict set margins $device [expr {$vds - $vdsat}]
+    }
+    return $margins
 }
 
 # phase of one degenerated side of the pair at a frequency
@@ -519,6 +702,7 @@ proc illquad::vdba::read_targets {arguments extra} {
             dict set asked $key $value
         }
     }
+    dict set asked x_asked [dict exists $given x]
 
     # lengths the kit allows and the tables hold
     foreach key {pair_length mirror_length follower_length} {
@@ -553,13 +737,83 @@ proc illquad::vdba::worst_supply {predictions} {
     return $worst
 }
 
-# size and predict at every corner, refusing a supply over the budget
+# the k row of the vdba specification, as {min max}
+proc illquad::vdba::k_row {path} {
+    if {![file isfile $path]} {
+        return -code error -errorcode {ILLQUAD RUN} "no specification $path to read the k row from"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # gather the keys of each [[spec]] block, a closing header ending the last one
+    set blocks {}
+    set keys {}
+    foreach line [concat [split $text \n] {{[end]}}] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {[dict exists $keys block]} {lappend blocks $keys}
+            set keys [expr {$line eq {[[spec]]} ? {block spec} : {}}]
+        } elseif {[dict exists $keys block] && [regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key value]} {
+            dict set keys $key [string trim $value \"]
+        }
+    }
+
+    foreach keys $blocks {
+        if {![dict exists $keys name] || [dict get $keys name] ne "k"} continue
+        set row {}
+        foreach key {min max} {
+            if {![dict exists $keys $key] || ![finite [dict get $keys $key]]} {
+                return -code error -errorcode {ILLQUAD RUN} "the k row of $path has no number for $key"
+            }
+            lappend row [dict get $keys $key]
+        }
+        return $row
+    }
+    return -code error -errorcode {ILLQUAD RUN} "$path has no k row"
+}
+
+# refuse a corner whose k leaves the k row or whose device leaves saturation over the swing
+proc illquad::vdba::judge {corner figures row} {
+    variable swing_devices
+    lassign $row low high
+    set k [dict get $figures k]
+    if {![finite $k] || $k < $low || $k > $high} {
+        illquad::refuse "k [shown %.4f $k] at $corner is outside the k row of the specification, $low to $high"
+    }
+    dict for {device name} $swing_devices {
+        set margin [dict get $figures vds_margin_${device}_mv]
+        if {![finite $margin] || $margin < 0} {
+            illquad::refuse "$device, $name, leaves saturation at $corner over the 0.2 V swing at VP: Vds - Vdsat comes to [shown {%.1f mV} $margin]"
+        }
+    }
+}
+
+# size and predict at every corner, with a line of progress each
+#
+# A design is refused where it is not physical, where k leaves its row or a
+# device leaves saturation at a corner, and where its supply is over the budget.
 proc illquad::vdba::design {asked} {
     variable corners
+    variable limits
+    set row [k_row $limits]
+    set started [clock milliseconds]
     set sizes [size $asked]
     set predictions {}
+    set count 0
     foreach corner [dict keys $corners] {
-        dict set predictions $corner [predict $sizes $corner [dict get $asked vdd]]
+        if {[catch {predict $sizes $corner [dict get $asked vdd]} figures options]} {
+            # name the corner in a refusal of the lookup
+            if {[dict get $options -errorcode] eq {ILLQUAD INPUT} && ![string match "*at $corner*" $figures]} {
+                illquad::refuse "at $corner, $figures"
+            }
+            return -options $options $figures
+        }
+        judge $corner $figures $row
+        dict set predictions $corner $figures
+        puts [format "vdba: %s done, %d of %d, %.1f s" $corner [incr count] [dict size $corners] \
+            [expr {([clock milliseconds] - $started)/1000.0}]]
+        flush stdout
     }
     set worst [worst_supply $predictions]
     if {[lindex $worst 1]*1e-6 > [dict get $asked supply_budget]} {
@@ -571,9 +825,10 @@ proc illquad::vdba::design {asked} {
 
 # report of sizes and predictions
 proc illquad::vdba::report {asked sizes predictions} {
-    set lines [list [format "illquad vdba: Gm %.4g uS, pair gm/ID %.4g, x %.3g, mirror drop %.3g V" \
-        [expr {[dict get $asked gm]*1e6}] [dict get $asked pair_gm_id] [dict get $asked degeneration_x] \
-        [dict get $asked mirror_drop]] ""]
+    set tt [dict get $predictions tt]
+    set lines [list [format "illquad vdba: at tt Gm %.4g uS for %.4g uS asked, pair gm/ID %.4g, x %.3g, mirror drop %.3g V" \
+        [dict get $tt gm_us] [expr {[dict get $asked gm]*1e6}] [dict get $tt pair_gm_id] [dict get $tt x] \
+        [dict get $tt mirror_drop_v]] ""]
     foreach name {pair_width pair_length pair_fingers degeneration_half_units tail_width tail_fingers
             ref_resistor_units mirror_width mirror_length mirror_fingers mirror_units follower_width
             follower_length follower_sink_width r5_units} {

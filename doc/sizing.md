@@ -17,12 +17,12 @@ Both `vdba` and `params` take these options; without them you get the design's o
 |---|---|---|
 | `--gm` | Gm at tt (S) | 260.6 uS, which gives K = 1.5858 with R5 of three units |
 | `--pair-gm-id` | gm/ID of the input pair (1/V) | 11.28 |
-| `--x` | degeneration factor x = (gm + gmbs)·Rd/2 | 1.85 |
-| `--mirror-drop` | drop across the mirror's degeneration (V) | 0.28 |
+| `--x` | degeneration factor x = (gm + gmbs)·Rd/2; when given, the design's x at tt must lie within 2 % of it | 1.85, which sets the count of degeneration units |
+| `--mirror-drop` | drop across the mirror's degeneration (V), met by the nearest whole count of units | 0.28 |
 | `--pair-length`, `--mirror-length`, `--follower-length` | lengths (um), each one of the tables' lengths | 2, 0.5, 0.5 |
 | `--supply-budget` | the most supply current at any corner (A) | 220u, the supply row of the specification |
 
-The tables take 2 min 43 s on eight cores (`time make tables JOBS=8`, 9 min 4 s of processor time) and 5 min 4 s on two (`time taskset -c 0,1 bin/illquad lut --jobs 2`). The sizing reads them and takes about 20 s.
+The tables take 2 min 43 s on eight cores (`time make tables JOBS=8`, 9 min 4 s of processor time) and 5 min 4 s on two (`time taskset -c 0,1 bin/illquad lut --jobs 2`). The sizing reads them and takes about 22 s, most of it in reading the fourteen tables. `vdba` and `params` print one line on stdout as each corner is done (`vdba: tt done, 1 of 7, 3.4 s`), and a refusal still gives exactly one line on stderr.
 
 ## The tables
 
@@ -57,7 +57,7 @@ The lookup finds Vgs on the branch above the gm/ID peak and interpolates:
 | L | a power of L between the grid lengths; a length between 0.15 um and 0.5 um is refused, because the kit's model bins change at 0.18 um and 0.25 um |
 | finger width | linear in 1/W |
 
-A point outside the grid, a gm/ID above the peak or below the least of the curve, a truncated or garbled table, a table of another kit (the tests name the made-up kit nokit) and a missing column are each refused with a message that names them.
+A point outside the grid, a gm/ID above the peak or below the least of the curve, a truncated or garbled table, a table of another kit (the tests name the made-up kit nokit) and a missing column are each refused with a message that names them. A missing or damaged table is refused with the command that rebuilds it, such as `bin/illquad lut --device nfet_01v8 --corner tt`. Note that `make tables` compares file times only, so it leaves a damaged table in place and says there is nothing to be done.
 
 ## Second simulation of the lookup
 
@@ -93,11 +93,21 @@ illquad sizes at tt and 1.8 V, at the core level VCM + 0.3 V:
 1. The degeneration units from x and Gm, with gmbs/gm of the pair at its own source-bulk voltage (the degeneration drop, as its bodies are on the tail node), iterated with the pair's width.
 2. The pair's width from its gm/ID and current, two fingers a device.
 3. The tail of 60 diode units and the reference current, with the tail's drain at the tail node; R_B from the beta multiplier, and then the R_B of the three unit counts nearest whose predicted Gm at tt lies nearest the target.
-4. The mirror's degeneration units from its drop, and its fingers of 20 um from its gm/ID.
+4. The mirror's degeneration units from its drop, the whole count nearest it, and its fingers of 20 um from its gm/ID.
 5. The follower's width from its gm/ID at its own Vds and Vsb, biased by a sink of two reference units.
 6. R5 from K and Gm.
 
-It then predicts each corner from the tables, with every device at its own node voltages: Gm through the mirror's gain, k with the design's R5 at the corner's resistor, the supply current (three reference branches, tail, follower and the current out of Z), the input-referred noise at 1 MHz from the noise study's model with the tables' noise columns, the phase of Gm at 1.59 MHz (the pair's gate-source lag and the mirror path) and the capacitance at VP. A single finger wider than 20 um is read at 20 um.
+With Gm and the resistor unit fixed, each count of degeneration units gives one x, so x follows from Gm: at the design's own 260.6 uS one unit a side gives x = 1.84, and two are out of reach. Where you give `--x`, the design's x at tt must lie within 2 % of it, or the design is refused with the x that the whole units give (`--x 1.5` gets "whole degeneration units give x 1.84 with 1 unit a side"). The predicted x at tt lies within 0.4 % of the check bench, and one unit more or less moves x by far more than 2 %. Without `--x`, x is the design's own (2.05 at `--gm 270u`).
+
+It then predicts each corner from the tables, with every device at its own node voltages: Gm through the mirror's gain, k with the design's R5 at the corner's resistor, the supply current (three reference branches, tail, follower and the current out of Z), the input-referred noise at 1 MHz from the noise study's model with the tables' noise columns, the phase of Gm at 1.59 MHz (the pair's gate-source lag and the mirror path), the capacitance at VP, x, and the least Vds over Vdsat of every transconductor device over the swing. A single finger wider than 20 um is read at 20 um.
+
+The margins over Vdsat are found at VP = VCM + 0.3 V and 0.2 V either side, with VN held, as the check bench sweeps it. At each point the tail's split between the sides is solved by Newton steps on the VP side's gate loop, the tail node follows the VN side, and node a follows the VN side's current through the mirror and the follower. Vdsat is the tables' `vdsat` column at each device's own Vgs, Vds and Vsb.
+
+The report begins with the design's own figures at tt, as predicted, and the Gm you asked for:
+
+```
+illquad vdba: at tt Gm 260.1 uS for 260.6 uS asked, pair gm/ID 11.01, x 1.84, mirror drop 0.274 V
+```
 
 For the design's own targets illquad gives:
 
@@ -114,32 +124,87 @@ For the design's own targets illquad gives:
 
 `xschem/vdba.params` is the file that `bin/illquad params` writes, and `make test` fails if they differ. On it, `signoff run signoff/vdba.toml` ends in SIGNOFF PASS and meets every row that the hand-sized block met (figures in the datasheet, section Results).
 
-## Predictions against the gm bench
+## Checks of a design
 
-`tests/test_vdba_sizing.tcl` runs `bin/illquad vdba --out` and the gm bench on the schematic (`signoff sim signoff/vdba.toml gm --schematic`) and compares them at every corner. From `make test`:
+Each corner is checked as soon as it is predicted, and the first figure that fails refuses the design with one line that names the figure and the corner. Nothing is written.
 
-| Figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | Tolerance |
-|---|---|---|---|---|---|---|---|---|
-| Gm, predicted (uS) | 260.10 | 269.93 | 242.45 | 242.56 | 218.84 | 307.70 | 274.57 | |
-| Gm, gm bench (uS) | 258.88 | 267.65 | 242.61 | 241.18 | 219.44 | 304.19 | 274.11 | |
-| Gm error | +0.47 % | +0.85 % | −0.07 % | +0.57 % | −0.27 % | +1.15 % | +0.17 % | 3 % |
-| k error | +0.47 % | +0.85 % | −0.06 % | +0.58 % | −0.27 % | +1.16 % | +0.17 % | 2 % |
-| supply, predicted (uA) | 147.84 | 123.16 | 181.71 | 108.54 | 160.14 | 144.45 | 213.07 | |
-| supply, gm bench (uA) | 149.12 | 122.04 | 186.12 | 108.89 | 165.47 | 141.31 | 216.15 | |
-| supply error | −0.86 % | +0.92 % | −2.37 % | −0.32 % | −3.22 % | +2.22 % | −1.43 % | 5 % |
-| noise, predicted (nV/√Hz) | 19.25 | 16.84 | 22.73 | 17.45 | 23.59 | 16.16 | 21.77 | |
-| noise, gm bench (nV/√Hz) | 19.48 | 17.04 | 23.04 | 17.63 | 23.86 | 16.38 | 22.13 | |
-| noise error | −1.22 % | −1.18 % | −1.33 % | −1.05 % | −1.13 % | −1.36 % | −1.63 % | 15 % |
-| phase, predicted (deg) | −0.529 | −0.513 | −0.566 | −0.580 | −0.637 | −0.443 | −0.490 | |
-| phase, gm bench (deg) | −0.460 | −0.455 | −0.472 | −0.530 | −0.546 | −0.382 | −0.398 | |
-| phase error (deg) | −0.070 | −0.058 | −0.094 | −0.050 | −0.091 | −0.061 | −0.092 | 0.2 |
-| Cin error | +4.78 % | +4.63 % | +2.64 % | +3.50 % | +1.49 % | +6.18 % | +3.98 % | 10 % (the project's own) |
+| Check | Refused when | `bin/illquad vdba` with | Message |
+|---|---|---|---|
+| operating point | the reference, tail, pair side, follower or supply current is not a finite number above zero | `--mirror-drop 5` | the supply current at tt is −232.9 uA: the operating point is not physical |
+| saturation | a device's Vds falls below its Vdsat anywhere on the 0.2 V swing at VP | `--mirror-drop 0.6` | xm2a, the pair's VN side, leaves saturation at tt over the 0.2 V swing at VP: Vds − Vdsat comes to −99.4 mV |
+| k row | k leaves the k row of the vdba specification (1.50 to 1.675, read from `signoff/vdba.limits.toml`) | `--gm 270u --supply-budget 300u` | k 1.6823 at ss_cold is outside the k row of the specification, 1.50 to 1.675 |
+| supply budget | the supply current at the corner that draws most is over `--supply-budget` | `--supply-budget 150u` | Gm 260.6 uS draws 213.1 uA at ff_hot, over the supply budget of 150.0 uA |
 
-Every figure is within its tolerance at every corner. The sizing does not see extraction: after it, the block gives 258.4 uS at tt, 0.9 % below the prediction, and the capacitance at VP rises from 0.124 pF to 0.150 pF with the wiring.
+The R_B trials of the sizing skip a count whose operating point is not physical. The check bench on a copy sized for `--mirror-drop 0.6` confirms the refusal: the VN side is 200 mV out of saturation at tt, and k falls to 1.486 at tt and 0.749 at tt_hot (`signoff sim signoff/vdba_check.toml check --schematic` and `signoff sim signoff/vdba.toml gm --schematic` on the copy). Note that the margin of the mirror's input is predicted up to 26 mV high at the 125 C corners, so a design predicted within that of the edge can leave saturation on the bench.
+
+## Predictions against the schematic benches
+
+`tests/test_vdba_sizing.tcl` sizes three sets of targets (`tests/cases/vdba_sizing/targets.txt`), and runs each one on the schematic at every corner with the gm bench (`signoff sim signoff/vdba.toml gm --schematic --samples 0`) and the check bench (`signoff sim signoff/vdba_check.toml check --schematic --samples 0`). The own set runs in the project. For the second and third the test copies the project under `build/tests/vdba_sizing/`, writes the copy's `xschem/vdba.params` with `bin/illquad params --out` and runs `make netlist` and both benches there. The whole test takes 5 min 15 s on two cores (`time taskset -c 0,1 tclsh tests/test_vdba_sizing.tcl`), 2 min 38 s more than it took with the own set alone.
+
+| Set | Options | What differs from the own design |
+|---|---|---|
+| own | none | |
+| second | `--pair-gm-id 12.5 --follower-length 1` | pair W 20 um, R_B 12 units, mirror 140 um in 7 fingers, follower W 29 um at L 1 um |
+| third | `--mirror-drop 0.25 --mirror-length 1` | mirror 280 um in 14 fingers at L 1 um, its drop met by the same 2 units |
+
+Each prediction is held to about 1.5 to 2 times the worst error of the three sets at any corner, and no tolerance is wider than before. The errors are systematic (the noise is 1.0 % to 1.6 % low at every corner of every set, and most margins are high at the 125 C corners), so a fault of the model that moves a figure by more than its tolerance shows. From `make test`:
+
+| Figure | own | second | third | Tolerance |
+|---|---|---|---|---|
+| k | −0.27 % to +1.16 % | −0.37 % to +1.11 % | +0.11 % to +1.23 % | 2 % |
+| Gm | −0.27 % to +1.15 % | −0.37 % to +1.11 % | +0.11 % to +1.23 % | 2 % |
+| supply | −3.22 % to +2.22 % | −3.41 % to +2.06 % | −3.42 % to +2.25 % | 5 % |
+| noise | −1.63 % to −1.05 % | −1.48 % to −0.97 % | −1.37 % to −0.97 % | 2.5 % |
+| phase (deg) | −0.094 to −0.050 | −0.073 to −0.033 | −0.121 to −0.072 | 0.2 |
+| Cin | +1.49 % to +6.18 % | +2.22 % to +6.05 % | +1.52 % to +6.20 % | 10 % |
+| x | −1.64 % to +1.60 % | −1.87 % to +1.61 % | −1.67 % to +1.56 % | 3 % |
+| margin xm1a, the pair's VP side (mV) | −1.1 to +1.5 | −1.1 to +1.2 | −1.1 to +1.5 | 3 |
+| margin xm2a, the pair's VN side (mV) | −4.0 to +20.5 | −4.2 to +17.9 | −2.9 to +20.1 | 35 |
+| margin xmk, the tail (mV) | −5.4 to +13.6 | −4.8 to +11.8 | −5.4 to +13.7 | 25 |
+| margin xmp1, the mirror's input (mV) | −1.0 to +19.9 | −1.2 to +26.4 | −0.9 to +7.2 | 40 |
+| margin xmp2, the mirror's output (mV) | −5.5 to +17.2 | −4.8 to +15.4 | −6.2 to +16.4 | 30 |
+| margin xmf, the follower (mV) | −15.6 to +7.2 | −14.4 to +6.9 | −14.3 to +6.6 | 25 |
+| margin xmfs, the follower's sink (mV) | −7.6 to +18.6 | −6.9 to +16.7 | −7.0 to +17.6 | 30 |
+
+The supply keeps its 5 % (1.46 times its worst error) and the phase its 0.2 deg. For the own set, corner by corner:
+
+| Figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Gm, predicted (uS) | 260.10 | 269.93 | 242.45 | 242.56 | 218.84 | 307.70 | 274.57 |
+| Gm, gm bench (uS) | 258.88 | 267.65 | 242.61 | 241.18 | 219.44 | 304.19 | 274.11 |
+| supply, predicted (uA) | 147.84 | 123.16 | 181.71 | 108.54 | 160.14 | 144.45 | 213.07 |
+| supply, gm bench (uA) | 149.12 | 122.04 | 186.12 | 108.89 | 165.47 | 141.31 | 216.15 |
+| noise, predicted (nV/√Hz) | 19.25 | 16.84 | 22.73 | 17.45 | 23.59 | 16.16 | 21.77 |
+| noise, gm bench (nV/√Hz) | 19.48 | 17.04 | 23.04 | 17.63 | 23.86 | 16.38 | 22.13 |
+| phase, predicted (deg) | −0.529 | −0.513 | −0.566 | −0.580 | −0.637 | −0.443 | −0.490 |
+| phase, gm bench (deg) | −0.460 | −0.455 | −0.472 | −0.530 | −0.546 | −0.382 | −0.398 |
+| x, predicted | 1.842 | 1.904 | 1.780 | 1.983 | 1.873 | 1.808 | 1.666 |
+| x, check bench | 1.846 | 1.889 | 1.800 | 1.982 | 1.904 | 1.779 | 1.675 |
+| least margin of xm1a, predicted (mV) | 111.5 | 165.9 | 42.5 | 178.7 | 54.7 | 154.0 | 31.7 |
+| least margin of xm1a, check bench (mV) | 111.1 | 164.8 | 43.1 | 178.0 | 55.7 | 152.5 | 31.7 |
+| least margin of xmp1, predicted (mV) | 226.7 | 314.8 | 100.5 | 313.7 | 99.3 | 316.1 | 101.2 |
+| least margin of xmp1, check bench (mV) | 220.8 | 313.8 | 82.9 | 314.8 | 84.8 | 313.1 | 81.3 |
+
+The test also checks the sizing against its own targets at tt on the benches. The mirror's drop must lie within half a unit of the asked drop, as the count of units is the nearest whole one (0.2794 V for 0.28 V, 0.2559 V for 0.28 V and 0.2778 V for 0.25 V in the three sets). Gm must lie within half an R_B unit (Gm goes as 1/R_B) and the 2 % of its prediction of the asked Gm (258.88, 260.74 and 259.49 uS for 260.6 uS).
+
+The phase model's error grows with the pair's gate capacitance. A fourth set, run by hand on a copy (`bin/illquad params --mirror-drop 0.25 --pair-length 4 --pair-gm-id 11.5 --out`, then `make netlist` and `signoff sim signoff/vdba.toml gm --schematic` there), gives a pair of 36 um at L 4 um, and the phase error reaches −0.264 deg at ss_hot and the Cin error +9.9 % at ff_cold. That design misses the phase and input capacitance rows by itself (−1.29 deg and 0.53 pF on the bench), so it is not a set of the test.
+
+## Faults of the sizing
+
+Four faults of `lib/illquad/vdba.tcl` were each applied by hand to a scratch copy of the project, and `tclsh tests/test_vdba_sizing.tcl` was run there. None is kept as a patch.
+
+| Fault | What it changes | Caught by |
+|---|---|---|
+| the core level of the sizing 0.1 V high | follower 28 um for 29 um in the second set, and 23 um for 24 um at `--gm 270u` | nothing: every figure of the three sets moves by under 0.03 % or 0.002 deg (`illquad:miss:sizing_core_level`) |
+| mirror units truncated, not rounded | 1 unit for 2 in the third set, whose predicted noise at tt rises from 19.20 to 20.71 nV/√Hz and still lies within 1 % of its bench | the third set's mirror drop, 0.1397 V for 0.25 V asked, 0.110 V off against half a unit of 0.070 V; and two messages of the bad input (`--mirror-drop 0.6` now fails at xmfs, `--gm 270u` gives k 1.6835) |
+| 237.15 for 273.15 in the Kelvin offset of the predictions | every predicted noise 5 % to 7 % low | the noise tolerance of 2.5 % in all three sets, worst −7.31 % at ss_cold |
+| one mirror gate for two in the phase model | −0.526 deg for −0.529 deg at tt, the phase errors of the sets moving by at most 0.021 deg | nothing: the worst phase error becomes −0.100 deg against 0.2 deg (`illquad:miss:phase_mirror_gates`) |
+
+A follower 1 um narrower moves no figure of either bench by more than 0.03 %, and the mirror gates' share of the phase is well under the phase model's own error of about 0.1 deg, so neither fault shows against the benches.
 
 ## Bad input
 
-Each of these is refused with one line on stderr and exit status 2, and nothing is written (`tests/cases/vdba_sizing/bad_input.txt`):
+Each of these is refused with one line on stderr and exit status 2, and nothing is written (`tests/cases/vdba_sizing/bad_input.txt`). Lines of progress may come before it on stdout.
 
 | Input | Message |
 |---|---|
@@ -149,9 +214,13 @@ Each of these is refused with one line on stderr and exit status 2, and nothing 
 | `--pair-length 0.1` | below the kit's least length of 0.15 um |
 | `--mirror-length 0.7` | not a length of the tables |
 | `--supply-budget 150u` | over the supply budget, at the corner that draws most |
+| `--mirror-drop 5`, `--mirror-drop 0.6`, `--gm 270u --supply-budget 300u` | the figure and the corner, as in the section Checks of a design |
+| `--x 1.5` | not in reach, with the x that the whole units give |
 | `--gm 0`, `--gm 260x`, an unknown option, an `--out` folder that does not exist | named in the message |
+
+A damaged cache of the resistor unit (a negative, NaN or garbled `unit_ohm`, or no such line in `build/tables/resistor/CORNER/run.log`) is refused the same way, with a message that names the file and the command that clears it (`rm -r build/tables/resistor/CORNER`), after which the next run rebuilds it. A truncated table is refused with the command that rebuilds it, and the test runs that command (`bin/illquad lut --device nfet_01v8 --corner tt`, with `--jobs 2`) on a copy and finds the table rebuilt byte for byte. A missing or garbled `signoff/vdba.limits.toml`, or one without a k row, stops the run with exit status 1.
 
 ## Not built
 
-- Gm from the noise and supply budgets of the plan: you give Gm with `--gm`, and the supply budget only refuses a design. With the resistor unit fixed, K = Gm·R5 of whole units leaves one Gm in reach: R5 of 2 units needs 390.9 uS, out of reach with one degeneration unit a side, and 4 units needs 195.4 uS, whose pair fingers would be 4.5 um, under the tables' 8 um. Choosing Gm from the budgets needs the resistor unit and every width to scale with Gm, as in the datasheet's section Supply and Gm; that is not built. The plan's stretch budgets (20 nV/√Hz and 150 uA) cannot both be met by this topology at any Gm.
+- Gm from the noise and supply budgets: you give Gm with `--gm`, and the supply budget only refuses a design. With the resistor unit fixed, K = Gm·R5 of whole units leaves one Gm in reach: R5 of 2 units needs 390.9 uS, out of reach with one degeneration unit a side, and 4 units needs 195.4 uS, whose pair fingers would be 4.5 um, under the tables' 8 um. Choosing Gm from the budgets needs the resistor unit and every width to scale with Gm, as in the datasheet's section Supply and Gm; that is not built. The stretch budgets of the specification (20 nV/√Hz and 150 uA) cannot both be met by this topology at any Gm.
 - The TIA, the buffer of the filter, is sized when it is built (`illquad:device_sizing` on `signoff/pending`).

@@ -102,7 +102,7 @@ Every row holds there too, and `make crossings` ends in `crossings: PASS`. The t
 |---|---|---|
 | `benches/gm.sp` | holds Z at VCM with an ideal source, drives VN at the core level and VP at the core level with AC and a 0.2 V sine at 100 kHz, then drives VN alone for the mirror path | idd_ua, r5_ohm, gm_us, k, phase_deg, cin_pf, path_ratio_db, noise_nv, noise_10meg_nv, noise_total_uv, and thd_db from `benches/thd.tcl` |
 | `benches/startup.sp` | ramps VDD from 0 V in 20 µs with every node at 0 V and the inputs following it | idd_ua and bn_v, averaged from 90 µs to 100 µs |
-| `benches/check.sp` | on the schematic only: the operating point of the pair, and each branch's least current and Vds margin over the swing | for the design review, through `signoff/vdba_check.toml` |
+| `benches/check.sp` | on the schematic only: the operating point of the pair, the mirror's drop, and each branch's least current and Vds margin over the swing | for the design review and the sizing test, through `signoff/vdba_check.toml` |
 | `benches/loop.tcl` with `benches/loop.sp` | on the schematic only: the mirror loop's gain by Tian's method at the mirror gate | loop_dc_db, loop_unity_mhz, loop_margin_deg |
 | `benches/gm_shares.sp` | on the schematic only: each device's share of the noise at 1 MHz, and the operating point that `benches/noise_model.tcl` needs | the shares and the model's inputs |
 

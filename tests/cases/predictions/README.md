@@ -10,3 +10,4 @@
 | `missing_bench.txt` | `gm_bench.txt` without its ss_hot line |
 | `missing_corner.json` | `exact.json` without its ff_hot corner |
 | `not_json.json` | JSON cut off before its closing brace |
+| `check/CORNER.txt` | the run.log of each corner from `signoff sim signoff/vdba_check.toml check --schematic --out check` on the block of `xschem/vdba.params`; the test lays them out as `check/spec/check/CORNER/run.log`, as signoff writes them |
