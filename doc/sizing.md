@@ -135,11 +135,11 @@ Each corner is checked as soon as it is predicted, and the first figure that fai
 | k row | k leaves the k row of the vdba specification (1.50 to 1.675, read from `signoff/vdba.limits.toml`) | `--gm 270u --supply-budget 300u` | k 1.6823 at ss_cold is outside the k row of the specification, 1.50 to 1.675 |
 | supply budget | the supply current at the corner that draws most is over `--supply-budget` | `--supply-budget 150u` | Gm 260.6 uS draws 213.1 uA at ff_hot, over the supply budget of 150.0 uA |
 
-The R_B trials of the sizing skip a count whose operating point is not physical. The check bench on a copy sized for `--mirror-drop 0.6` confirms the refusal: the VN side is 200 mV out of saturation at tt, and k falls to 1.486 at tt and 0.749 at tt_hot (`signoff sim signoff/vdba_check.toml check --schematic` and `signoff sim signoff/vdba.toml gm --schematic` on the copy). Note that the margin of the mirror's input is predicted up to 26 mV high at the 125 C corners, so a design predicted within that of the edge can leave saturation on the bench.
+The R_B trials of the sizing skip a count whose operating point is not physical. On a copy whose params were written for `--mirror-drop 0.6` by the sizing alone (`illquad::vdba::size` and `illquad::vdba::params_text`, which do not judge the corners), the benches confirm the refusal: the VN side is 200 mV out of saturation at tt, and k falls to 1.486 at tt and 0.749 at tt_hot (`signoff sim signoff/vdba_check.toml check --schematic` and `signoff sim signoff/vdba.toml gm --schematic` on the copy). Note that the margin of the mirror's input is predicted up to 26 mV high at the 125 C corners, so a design predicted within that of the edge can leave saturation on the bench.
 
 ## Predictions against the schematic benches
 
-`tests/test_vdba_sizing.tcl` sizes three sets of targets (`tests/cases/vdba_sizing/targets.txt`), and runs each one on the schematic at every corner with the gm bench (`signoff sim signoff/vdba.toml gm --schematic --samples 0`) and the check bench (`signoff sim signoff/vdba_check.toml check --schematic --samples 0`). The own set runs in the project. For the second and third the test copies the project under `build/tests/vdba_sizing/`, writes the copy's `xschem/vdba.params` with `bin/illquad params --out` and runs `make netlist` and both benches there. The whole test takes 5 min 15 s on two cores (`time taskset -c 0,1 tclsh tests/test_vdba_sizing.tcl`), 2 min 38 s more than it took with the own set alone.
+`tests/test_vdba_sizing.tcl` sizes three sets of targets (`tests/cases/vdba_sizing/targets.txt`), and runs each one on the schematic at every corner with the gm bench (`signoff sim signoff/vdba.toml gm --schematic --samples 0`) and the check bench (`signoff sim signoff/vdba_check.toml check --schematic --samples 0`). The own set runs in the project. For the second and third the test copies the project under `build/tests/vdba_sizing/`, writes the copy's `xschem/vdba.params` with `bin/illquad params --out` and runs `make netlist` and both benches there. The whole test takes 4 min 54 s on two cores (`time taskset -c 0,1 tclsh tests/test_vdba_sizing.tcl`), 2 min 45 s more than the 2 min 9 s it took with the own set alone and without the new cases.
 
 | Set | Options | What differs from the own design |
 |---|---|---|
