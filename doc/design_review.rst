@@ -204,3 +204,73 @@ Review of the whole-filter probe
      - serious
      - Whatever the filter's study changes in the vdba block is signed off again on the block's own rows.
      - ``signoff run signoff/vdba.toml`` on the vdba of the study's best set. The study has not run yet.
+
+Review of illquad and the signed-off vdba block
+-----------------------------------------------
+
+This review ran ``.ci/run`` on a clean clone, used ``bin/illquad`` as a new user would, drew ten random one-place mutations of the vdba design and ten of illquad's code (seed 20261226), and sized 20 seeded specifications with ``illquad size``, each measured with a transfer function that shares no code with the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``illquad size --response lp`` at a gain below 0 dB with Q above 1/sqrt(8(1 - K)) was refused with "no positive ratio", while a design with R2/R1 free as well exists up to Q = 1/(2 sqrt(1 - K)).
+     - moderate
+     - illquad solves a second ratio (R2/R1 for LP, C1/C2 for HP) where the first falls short, and past the second limit names both forms and the Q that each reaches.
+     - ``tests/test_illquad.tcl`` (one ratio, two ratios, the supported range and no design, for LP and HP at -5 dB) and the two-ratio cases of ``tests/test_illquad_sympy.py`` against the sympy derivation.
+   * - 2
+     - The cross-quad of the input pair undone (VP devices in one row, VN in the other) passed every row and ``make check-guard``, because mismatch sampling has no gradient and LVS sees the same devices.
+     - serious
+     - A common-centroid rule beside the guard-ring rule holds the VP and VN centroids within a twentieth of the pair's pitch and a dummy at both ends of every row.
+     - ``tests/test_guard_ring.py`` and the fault ``cross_quad_undone`` of ``signoff/vdba.toml``, caught by ``make check-guard`` (centroids 10.580 um apart).
+   * - 3
+     - The source follower halved (W 21 um to 10.5 um) left the mirror's input pfet 43 mV of Vds - Vdsat at ff_hot for 81 mV, and no row measured saturation margins.
+     - moderate
+     - Every device of the signal path has a saturation-margin row of the schematic check configuration, with a limit that covers the crossings and the worst of 40 mismatch samples.
+     - Rows ``mirror_input_margin`` to ``follower_sink_margin`` of ``signoff/vdba_check.toml``, run by ``make check-schematic``. The halved follower keeps 43.3 mV against 15 mV and still passes, so it is listed as ``illquad:miss:follower_halved``.
+   * - 4
+     - The dummies removed from the schematic alone passed LVS, because netgen drops shorted dummies, and only the planted pair_w_halved patch failed, because its context lines held the dummies.
+     - moderate
+     - Every planted patch holds only the lines it changes. The layout's dummies are checked by the common-centroid rule, and the layout notes say that LVS does not see them.
+     - ``tests/faults/*.patch`` (zero context), ``make check-guard``. Dummies missing from the schematic alone are not caught by any check, because the schematic's dummies have no electrical effect.
+   * - 5
+     - Mutation: the core level of the vdba sizing raised by 0.1 V (a follower of 23 um for 24 um at ``--gm 270u``).
+     - minor
+     - The sizing is tested at three sets of targets against the schematic gm and check benches.
+     - ``tests/test_vdba_sizing.tcl``. No figure of any set moves by more than 0.03 %, so it survives, listed as ``illquad:miss:sizing_core_level``.
+   * - 6
+     - Mutation: mirror units truncated instead of rounded (one unit for two at ``--mirror-drop 0.25``).
+     - moderate
+     - The sizing test holds the mirror's drop on the bench within half a unit of the asked drop.
+     - ``tests/test_vdba_sizing.tcl``, third target set (0.1397 V for 0.25 V asked).
+   * - 7
+     - Mutation: 237.15 for 273.15 in the Kelvin offset of the predictions, every predicted noise 5 % to 7 % low, inside the test's 15 %.
+     - moderate
+     - Each prediction is held to a tolerance of about 1.5 to 2 times its measured error over three target sets (noise 2.5 %).
+     - ``tests/test_vdba_sizing.tcl`` and ``benches/predictions.tcl`` (worst noise error -7.31 % with the mutation).
+   * - 8
+     - Mutation: one mirror gate for two in the phase model (-0.526 deg for -0.529 deg).
+     - minor
+     - None that a bench can see, because the model's own phase error reaches 0.121 deg.
+     - Listed as ``illquad:miss:phase_mirror_gates``.
+   * - 9
+     - Mutations with no effect on what a user gets: the pass count of an iteration that has converged, the least display prefix, and the equal-component test at exactly 0 dB.
+     - none
+     - Harmless, so no fix.
+     - None needed.
+   * - 10
+     - ``illquad vdba --mirror-drop 5`` predicted a negative supply current and ``--mirror-drop 0.6`` a k of 1.12 at ff_hot, and both exited 0; ``--x`` was read and dropped.
+     - serious
+     - illquad refuses a design that is not physical, leaves saturation over the swing or leaves the k row at a corner, and holds ``--x`` to the x that whole units give.
+     - ``tests/test_vdba_sizing.tcl`` with ``tests/cases/vdba_sizing/bad_input.txt``.
+   * - 11
+     - ``illquad size`` had no supported range (``--f0 1M`` gave 15.9 TOhm), ended extreme values in a stack trace, and left the mismatch out of its stability check (Q 18 accepted with K 2.944).
+     - serious
+     - illquad states the range that the kit and the vdba block build and refuses outside it, gives one line for any bad input, and raises K by the corners and the greatest mismatch sample of ``make long`` before the stability check.
+     - ``tests/test_illquad.tcl`` with ``tests/cases/illquad/bad_input.txt``. The Q0 = 10 and Q0 = 50 paper sets are now refused and listed as misses.
