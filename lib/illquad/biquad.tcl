@@ -1,0 +1,130 @@
+# illquad low-pass filter with a real VDBA
+
+namespace eval illquad::biquad {
+    variable pi 3.141592653589793
+
+    # frequency of the lags that the blocks' predictions give
+    variable lag_frequency 1.59e6
+}
+
+# complex numbers as {real imaginary}
+proc illquad::biquad::complex_times {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]]
+}
+
+proc illquad::biquad::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set scale [expr {$br*$br + $bi*$bi}]
+    if {$scale == 0} {
+        error "illquad biquad: division by zero in the transfer function"
+    }
+    return [list [expr {($ar*$br + $ai*$bi)/$scale}] [expr {($ai*$br - $ar*$bi)/$scale}]]
+}
+
+proc illquad::biquad::complex_plus {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc illquad::biquad::complex_minus {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+# K of the VDBA at a frequency
+#
+# Gm is that of the degenerated pair, gm/(1 + x Zd/Rd), where a lead capacitor
+# across the whole degeneration Rd makes Zd = Rd/(1 + j w Rd Clead). The
+# block's own lag and the TIA's lag are given at the lag frequency and grow in
+# proportion to frequency. The TIA's load is R5 with Cf across it.
+proc illquad::biquad::k_at {filter frequency} {
+    variable pi
+    variable lag_frequency
+    dict with filter {}
+    set omega [expr {2*$pi*$frequency}]
+    set zd [complex_divide [list 1.0 0.0] [list 1.0 [expr {$omega*$rd*$clead}]]]
+    set denominator [complex_plus [list 1.0 0.0] [complex_times [list $x 0.0] $zd]]
+    set gm_side [expr {$gm*(1.0 + $x)}]
+    set gm_now [complex_divide [list $gm_side 0.0] $denominator]
+    set zt [complex_divide [list $r5 0.0] [list 1.0 [expr {$omega*$r5*$cf}]]]
+    set lag [expr {-($vdba_lag_deg + $tia_lag_deg)*$pi/180.0*$frequency/$lag_frequency}]
+    return [complex_times [complex_times $gm_now $zt] [list [expr {cos($lag)}] [expr {sin($lag)}]]]
+}
+
+# transfer VOUT/VIN of the low-pass filter at a frequency
+#
+# With beta = 1 + s(C3 + Cb)/G2, H = K G1/(beta (G1 + G2 + s(C4 + Ca)) - G2 - s C4 K),
+# Ca and Cb being the extra capacitance to ground at nodes a and b.
+proc illquad::biquad::transfer {filter frequency} {
+    variable pi
+    dict with filter {}
+    set omega [expr {2*$pi*$frequency}]
+    set g1 [expr {1.0/$r1}]
+    set g2 [expr {1.0/$r2}]
+    set k [k_at $filter $frequency]
+    set beta [list 1.0 [expr {$omega*($c3 + $cb)/$g2}]]
+    set at_a [list [expr {$g1 + $g2}] [expr {$omega*($c4 + $ca)}]]
+    set denominator [complex_minus [complex_minus [complex_times $beta $at_a] [list $g2 0.0]] \
+        [complex_times [list 0.0 [expr {$omega*$c4}]] $k]]
+    return [complex_divide [complex_times $k [list $g1 0.0]] $denominator]
+}
+
+# phase in degrees, unwrapped below -180 as the bench's -90 crossing needs
+proc illquad::biquad::phase {value} {
+    variable pi
+    set degrees [expr {atan2([lindex $value 1], [lindex $value 0])*180.0/$pi}]
+    if {$degrees > 90.0} {
+        set degrees [expr {$degrees - 360.0}]
+    }
+    return $degrees
+}
+
+# f0 at the -90 deg crossing, Q, gain and f0_ratio of a filter
+proc illquad::biquad::predict {filter} {
+    variable pi
+    dict with filter {}
+    foreach name {r1 r2 c3 c4 ca cb gm x rd clead r5 cf vdba_lag_deg tia_lag_deg} {
+        if {![string is double -strict [set $name]]} {
+            error "illquad biquad: $name is not a number: '[set $name]'"
+        }
+    }
+    foreach name {r1 r2 c3 c4 gm r5} {
+        if {[set $name] <= 0} {
+            error "illquad biquad: $name must be above zero, got [set $name]"
+        }
+    }
+    set reference [expr {1.0/(2*$pi*sqrt($r1*$r2*$c3*$c4))}]
+
+    # find the first fall through -90 deg on a log grid, then bisect
+    set low [expr {$reference/20.0}]
+    set low_phase [phase [transfer $filter $low]]
+    if {$low_phase <= -90.0} {
+        error "illquad biquad: the phase is already past -90 deg at [format %.4g $low] Hz"
+    }
+    set high ""
+    for {set step 1} {$step <= 400} {incr step} {
+        set frequency [expr {$low*pow(10.0, 0.01)}]
+        if {[phase [transfer $filter $frequency]] <= -90.0} {
+            set high $frequency
+            break
+        }
+        set low $frequency
+    }
+    if {$high eq ""} {
+        error "illquad biquad: no -90 deg crossing below [format %.4g $low] Hz"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low*$high)}]
+        if {[phase [transfer $filter $middle]] <= -90.0} {set high $middle} else {set low $middle}
+    }
+    set f0 [expr {sqrt($low*$high)}]
+
+    # gain at 1 kHz and Q as the bench reads them
+    set passband [transfer $filter 1e3]
+    set at_f0 [transfer $filter $f0]
+    set magnitude_passband [expr {hypot([lindex $passband 0], [lindex $passband 1])}]
+    set magnitude_f0 [expr {hypot([lindex $at_f0 0], [lindex $at_f0 1])}]
+    return [dict create f0 $f0 f0_ratio [expr {$f0/$reference}] \
+        q [expr {$magnitude_f0/$magnitude_passband}] gain_db [expr {20*log10($magnitude_passband)}]]
+}
