@@ -10,7 +10,7 @@ vp p 0 dc {vcore} ac 1 sin({vcore} 0.2 100k)
 vn n 0 {vcore}
 
 * hold z at VCM
-xdut p n z bn bp vdd 0 vdba
+xdut p n z bn bp sp sn vdd 0 vdba
 vz z cm 0
 hz zout 0 vz 1
 

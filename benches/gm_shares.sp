@@ -10,7 +10,7 @@ vp p 0 dc {vcore} ac 1
 vn n 0 {vcore}
 
 * hold z at VCM
-xdut p n z bn bp vdd 0 vdba
+xdut p n z bn bp sp sn vdd 0 vdba
 vz z cm 0
 hz zout 0 vz 1
 
@@ -28,13 +28,13 @@ op
 let id_side_ua = (@m.xdut.xgm.xm1a$nfet$id + @m.xdut.xgm.xm1b$nfet$id)*1e6
 let gm_side_us = (@m.xdut.xgm.xm1a$nfet$gm + @m.xdut.xgm.xm1b$nfet$gm)*1e6
 let gmbs_side_us = (@m.xdut.xgm.xm1a$nfet$gmbs + @m.xdut.xgm.xm1b$nfet$gmbs)*1e6
-let degeneration_drop_v = v(xdut.xgm.s1) - v(xdut.xgm.t)
+let degeneration_drop_v = v(sp) - v(xdut.xgm.t)
 let id_mirror_ua = abs(@m.xdut.xgm.xmp2$pfet$id)*1e6
 let gm_mirror_us = @m.xdut.xgm.xmp2$pfet$gm*1e6
 let mirror_drop_v = v(vdd) - v(xdut.xgm.m2)
-let pair_vgs_v = v(p) - v(xdut.xgm.s1)
-let pair_vds_v = v(z) - v(xdut.xgm.s1)
-let pair_vbs_v = v(xdut.xgm.t) - v(xdut.xgm.s1)
+let pair_vgs_v = v(p) - v(sp)
+let pair_vds_v = v(z) - v(sp)
+let pair_vbs_v = v(xdut.xgm.t) - v(sp)
 echo "id_side_ua = $&id_side_ua"
 echo "gm_side_us = $&gm_side_us"
 echo "gmbs_side_us = $&gmbs_side_us"

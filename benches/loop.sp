@@ -8,6 +8,6 @@ vp p 0 {vcore}
 vn n 0 {vcore}
 
 * hold z at VCM
-xdut p n z bn bp vdd 0 vdba
+xdut p n z bn bp sp sn vdd 0 vdba
 vz z cm 0
 .end

@@ -7,7 +7,7 @@ bp p 0 v=v(vdd)/2+0.3*v(vdd)/{vdd}
 bn n 0 v=v(vdd)/2+0.3*v(vdd)/{vdd}
 
 * device under test, z held at VCM
-xdut p n z bn bp vdd 0 vdba
+xdut p n z bn bp sp sn vdd 0 vdba
 vz z cm 0
 
 .control

@@ -8,7 +8,7 @@ vp p 0 {vcore}
 vn n 0 {vcore}
 
 * device under test, z held at VCM, an AC current into BN
-xdut p n z bn bp vdd 0 vdba
+xdut p n z bn bp sp sn vdd 0 vdba
 vz z cm 0
 ibn 0 bn dc 0 ac 1
 

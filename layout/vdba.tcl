@@ -114,7 +114,7 @@ set left [concat [chain RMP $mirror_units VDD m1 up] \
 set right [concat [chain RMN $mirror_units VDD m2 up] \
     [interleave [half $filter 1] [half $reference 1]]]
 set resistor_order [concat {{XRDUM1 VSS VSS down}} [lreverse $left] \
-    [chain RDP $degeneration_half_units s1 t up] [chain RDN $degeneration_half_units s2 t up] $right {{XRDUM2 VSS VSS down}}]
+    [chain RDP $degeneration_half_units SP t up] [chain RDN $degeneration_half_units SN t up] $right {{XRDUM2 VSS VSS down}}]
 puts "vdba: resistor order [lmap unit $resistor_order {lindex $unit 0}]"
 
 # Describe the resistor array
@@ -251,6 +251,16 @@ set corridor_nets [lsort -unique [lmap net $lower_nets {
     if {$net ni $upper_nets} continue
     set net
 }]]
+
+# Put the pair's sources at the left end of the corridor, away from Z and a
+set edge_nets {SP SN}
+foreach net $edge_nets {
+    if {$net ni $corridor_nets} {error "port $net has no corridor line"}
+}
+set corridor_nets [concat $edge_nets [lmap net $corridor_nets {
+    if {$net in $edge_nets} continue
+    set net
+}]]
 while 1 {
     lassign [place_rows $corridor_nets] rows corridor
     set lower_pins [concat [side_pins [dict get $rows lower] up] [side_pins [dict get $rows band] down]]
@@ -310,9 +320,24 @@ dict for {net x} $corridor {
     foreach y $ys {draw_via1 $x $y}
 }
 
-# Label the ports on their corridor line, or else at the left end of a track
-foreach net {VP VN Z BN BP VDD VSS} {
-    if {[dict exists $corridor $net]} {
+# Extend the corridor lines of SP and SN down to the bottom edge, between the tail halves
+set bottom [tcl::mathfunc::min {*}[lmap entry [dict get $rows lower] {
+    lassign $entry device x y
+    expr {$y + [lindex [dict get $device bbox] 1]}
+}]]
+set edge_pins [dict create]
+foreach net $edge_nets {
+    set x [dict get $corridor $net]
+    set y [expr {$bottom + 0.16}]
+    draw_riser $x $y [tcl::mathfunc::min {*}[dict get $net_tracks $net]]
+    dict set edge_pins $net [list $x $y]
+}
+
+# Label the ports at the edge, on their corridor line, or else at the left end of a track
+foreach net {VP VN Z BN BP SP SN VDD VSS} {
+    if {[dict exists $edge_pins $net]} {
+        port_label $net metal2 {*}[dict get $edge_pins $net]
+    } elseif {[dict exists $corridor $net]} {
         set ys [dict get $net_tracks $net]
         port_label $net metal2 [dict get $corridor $net] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
     } elseif {[dict exists $net_tracks $net]} {

@@ -425,7 +425,7 @@ set deck_body [join [lrange [split [read_text benches/gm.sp] \n] 1 end] \n]
 # current would read -0.2 pF, and a swapped ratio -1.584 dB.
 puts "-- gm bench copy with ngspice at tt, on a stand-in cell of known values"
 set stand_in {
-.subckt vdba p n z bn bp vdd vss
+.subckt vdba p n z bn bp sp sn vdd vss
 cin p vss 0.2p
 gstraight z vss p vss 100u
 gmirror vss z n vss 120u

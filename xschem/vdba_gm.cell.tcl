@@ -6,6 +6,8 @@ port VP in
 port VN in
 port Z out
 port BN in
+port SP inout
+port SN inout
 port VDD inout
 port VSS inout
 
@@ -24,10 +26,10 @@ proc chain {name from to units} {
 # Place the input pair as a cross-quad with dummies
 #
 # VP drives the devices whose drains are z, VN those whose drains feed the mirror.
-device M1A sky130_fd_pr/nfet_01v8 {D Z G VP S s1 B t} [list L $pair_length W $pair_width nf $pair_fingers]
-device M1B sky130_fd_pr/nfet_01v8 {D Z G VP S s1 B t} [list L $pair_length W $pair_width nf $pair_fingers]
-device M2A sky130_fd_pr/nfet_01v8 {D a G VN S s2 B t} [list L $pair_length W $pair_width nf $pair_fingers]
-device M2B sky130_fd_pr/nfet_01v8 {D a G VN S s2 B t} [list L $pair_length W $pair_width nf $pair_fingers]
+device M1A sky130_fd_pr/nfet_01v8 {D Z G VP S SP B t} [list L $pair_length W $pair_width nf $pair_fingers]
+device M1B sky130_fd_pr/nfet_01v8 {D Z G VP S SP B t} [list L $pair_length W $pair_width nf $pair_fingers]
+device M2A sky130_fd_pr/nfet_01v8 {D a G VN S SN B t} [list L $pair_length W $pair_width nf $pair_fingers]
+device M2B sky130_fd_pr/nfet_01v8 {D a G VN S SN B t} [list L $pair_length W $pair_width nf $pair_fingers]
 foreach dummy {MD1 MD2 MD3 MD4} {
     device $dummy sky130_fd_pr/nfet_01v8 {D t G t S t B t} [list L $pair_length W $pair_width nf $pair_fingers]
 }
@@ -35,8 +37,8 @@ foreach dummy {MD1 MD2 MD3 MD4} {
 # Join both degeneration halves at one tail
 #
 # The tail's noise current divides equally into both sides, so it stays common mode.
-chain RDP s1 t $degeneration_half_units
-chain RDN s2 t $degeneration_half_units
+chain RDP SP t $degeneration_half_units
+chain RDN SN t $degeneration_half_units
 device MK sky130_fd_pr/nfet_01v8 {D t G bt S VSS B VSS} [list L $sink_length W $tail_width nf $tail_fingers]
 
 # Filter the tail's gate from the reference's noise

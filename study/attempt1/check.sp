@@ -10,7 +10,7 @@ vp p 0 {vcore}
 vn n 0 {vcore}
 
 * device under test, z held at VCM
-xdut p n z bn bp vdd 0 vdba
+xdut p n z bn bp sp sn vdd 0 vdba
 vz z cm 0
 
 .control
@@ -47,7 +47,7 @@ end
 foreach device xmt1 xmt2 xmc1 xmc2
   save @m.xdut.xgm.$device$pfet$id @m.xdut.xgm.$device$pfet$vds @m.xdut.xgm.$device$pfet$vdsat
 end
-save p xdut.xgm.s1 xdut.xgm.s2 @r.xdut.xgm.xrd1.x0.rbody[i]
+save p sp sn @r.xdut.xgm.xrd1.x0.rbody[i]
 dc vp $&bottom $&top 5m
 
 * least current, its ratio to the bias at the sweep's middle, least Vds margin
@@ -79,13 +79,13 @@ foreach device xmt1 xmt2 xmc1 xmc2
 end
 
 * pair sources at the swing's bottom
-let vs1_bottom = v(xdut.xgm.s1)[0]
-let vs2_bottom = v(xdut.xgm.s2)[0]
+let vs1_bottom = v(sp)[0]
+let vs2_bottom = v(sn)[0]
 echo "vs1_bottom_v = $&vs1_bottom"
 echo "vs2_bottom_v = $&vs2_bottom"
 
 * degeneration resistance from the chain's current at the swing's top
-let rd_ohm = abs((v(xdut.xgm.s1)[$&last] - v(xdut.xgm.s2)[$&last])/@r.xdut.xgm.xrd1.x0.rbody[i][$&last])
+let rd_ohm = abs((v(sp)[$&last] - v(sn)[$&last])/@r.xdut.xgm.xrd1.x0.rbody[i][$&last])
 echo "rd_ohm = $&rd_ohm"
 .endc
 .end

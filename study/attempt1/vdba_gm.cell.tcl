@@ -6,6 +6,8 @@ port VP in
 port VN in
 port Z out
 port BN in
+port SP inout
+port SN inout
 port VDD inout
 port VSS inout
 
@@ -27,18 +29,18 @@ chain RTB VDD at $top_bias_units
 device MPT sky130_fd_pr/pfet_01v8 {D pt G pt S at B VDD} [list L $top_bias_length W $top_bias_width nf 1]
 
 # input pair, cross-quad with dummies
-device M1A sky130_fd_pr/nfet_01v8 {D f1 G VP S s1 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
-device M1B sky130_fd_pr/nfet_01v8 {D f1 G VP S s1 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
-device M2A sky130_fd_pr/nfet_01v8 {D f2 G VN S s2 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
-device M2B sky130_fd_pr/nfet_01v8 {D f2 G VN S s2 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
+device M1A sky130_fd_pr/nfet_01v8 {D f1 G VP S SP B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
+device M1B sky130_fd_pr/nfet_01v8 {D f1 G VP S SP B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
+device M2A sky130_fd_pr/nfet_01v8 {D f2 G VN S SN B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
+device M2B sky130_fd_pr/nfet_01v8 {D f2 G VN S SN B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
 foreach dummy {MD1 MD2 MD3 MD4} {
     device $dummy sky130_fd_pr/nfet_01v8 {D VSS G VSS S VSS B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
 }
 
 # degeneration and sinks
-chain RD s1 s2 $degeneration_units
-device MK1 sky130_fd_pr/nfet_01v8 {D s1 G BN S VSS B VSS} [list L $sink_length W $sink_width nf $sink_fingers]
-device MK2 sky130_fd_pr/nfet_01v8 {D s2 G BN S VSS B VSS} [list L $sink_length W $sink_width nf $sink_fingers]
+chain RD SP SN $degeneration_units
+device MK1 sky130_fd_pr/nfet_01v8 {D SP G BN S VSS B VSS} [list L $sink_length W $sink_width nf $sink_fingers]
+device MK2 sky130_fd_pr/nfet_01v8 {D SN G BN S VSS B VSS} [list L $sink_length W $sink_width nf $sink_fingers]
 
 # degenerated top sources
 chain RTP VDD a1 $top_units

@@ -10,7 +10,7 @@ vp p 0 {vcore}
 vn n 0 {vcore}
 
 * device under test, z held at VCM
-xdut p n z bn bp vdd 0 vdba
+xdut p n z bn bp sp sn vdd 0 vdba
 vz z cm 0
 
 .control
@@ -49,7 +49,7 @@ end
 foreach device xmt1 xmt2 xmc1 xmc2
   save @m.xdut.xgm.$device$pfet$id @m.xdut.xgm.$device$pfet$vds @m.xdut.xgm.$device$pfet$vdsat
 end
-save p xdut.xgm.s1 xdut.xgm.s2 xdut.xgm.t @r.xdut.xgm.xrdp1.x0.rbody[i] @r.xdut.xgm.xrdn1.x0.rbody[i]
+save p sp sn xdut.xgm.t @r.xdut.xgm.xrdp1.x0.rbody[i] @r.xdut.xgm.xrdn1.x0.rbody[i]
 dc vp $&bottom $&top 5m
 
 * least current, its ratio to the bias at the sweep's middle, least Vds margin
@@ -81,16 +81,16 @@ foreach device xmt1 xmt2 xmc1 xmc2
 end
 
 * pair sources and tail at the swing's bottom
-let vs1_bottom = v(xdut.xgm.s1)[0]
-let vs2_bottom = v(xdut.xgm.s2)[0]
+let vs1_bottom = v(sp)[0]
+let vs2_bottom = v(sn)[0]
 let vt_bottom = vecmin(v(xdut.xgm.t))
 echo "vs1_bottom_v = $&vs1_bottom"
 echo "vs2_bottom_v = $&vs2_bottom"
 echo "vt_least_v = $&vt_bottom"
 
 * degeneration resistance, both halves, at the swing's middle
-let rdp = (v(xdut.xgm.s1)[$&middle] - v(xdut.xgm.t)[$&middle])/@r.xdut.xgm.xrdp1.x0.rbody[i][$&middle]
-let rdn = (v(xdut.xgm.s2)[$&middle] - v(xdut.xgm.t)[$&middle])/@r.xdut.xgm.xrdn1.x0.rbody[i][$&middle]
+let rdp = (v(sp)[$&middle] - v(xdut.xgm.t)[$&middle])/@r.xdut.xgm.xrdp1.x0.rbody[i][$&middle]
+let rdn = (v(sn)[$&middle] - v(xdut.xgm.t)[$&middle])/@r.xdut.xgm.xrdn1.x0.rbody[i][$&middle]
 let rd_ohm = abs(rdp) + abs(rdn)
 echo "rd_ohm = $&rd_ohm"
 .endc

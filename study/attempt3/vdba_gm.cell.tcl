@@ -6,6 +6,8 @@ port VP in
 port VN in
 port Z out
 port BN in
+port SP inout
+port SN inout
 port VDD inout
 port VSS inout
 
@@ -27,10 +29,10 @@ chain RTB VDD at $top_bias_units
 device MPT sky130_fd_pr/pfet_01v8 {D pt G pt S at B VDD} [list L $top_bias_length W $top_bias_width nf 1]
 
 # Place the input pair as a cross-quad with dummies
-device M1A sky130_fd_pr/nfet_01v8 {D f1 G VP S s1 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
-device M1B sky130_fd_pr/nfet_01v8 {D f1 G VP S s1 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
-device M2A sky130_fd_pr/nfet_01v8 {D f2 G VN S s2 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
-device M2B sky130_fd_pr/nfet_01v8 {D f2 G VN S s2 B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
+device M1A sky130_fd_pr/nfet_01v8 {D f1 G VP S SP B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
+device M1B sky130_fd_pr/nfet_01v8 {D f1 G VP S SP B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
+device M2A sky130_fd_pr/nfet_01v8 {D f2 G VN S SN B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
+device M2B sky130_fd_pr/nfet_01v8 {D f2 G VN S SN B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
 foreach dummy {MD1 MD2 MD3 MD4} {
     device $dummy sky130_fd_pr/nfet_01v8 {D VSS G VSS S VSS B VSS} [list L $pair_length W $pair_width nf $pair_fingers]
 }
@@ -38,8 +40,8 @@ foreach dummy {MD1 MD2 MD3 MD4} {
 # Join both degeneration halves at one tail
 #
 # The tail's noise current divides equally into both sides, so it stays common mode.
-chain RDP s1 t $degeneration_half_units
-chain RDN s2 t $degeneration_half_units
+chain RDP SP t $degeneration_half_units
+chain RDN SN t $degeneration_half_units
 device MK sky130_fd_pr/nfet_01v8 {D t G BN S VSS B VSS} [list L $sink_length W $tail_width nf $tail_fingers]
 
 # Feed the pair drains from degenerated top sources

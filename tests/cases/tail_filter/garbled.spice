@@ -1,6 +1,6 @@
 * Stand-in vdba of the tail-filter test with a garbled capacitor line
 
-.subckt vdba VP VN Z BN BP VDD VSS
+.subckt vdba VP VN Z BN BP SP SN VDD VSS
 RBP BP VSS 10k
 RUP VDD BN 20k
 RDOWN BN VSS 10k
