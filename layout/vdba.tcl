@@ -253,10 +253,10 @@ set corridor_nets [lsort -unique [lmap net $lower_nets {
 }]]
 
 # Put the pair's sources at the left end of the corridor, away from Z and a
+#
+# They get a line even where only one channel carries them, as with the pair's
+# sides in one row each, because the line takes them down to the bottom edge.
 set edge_nets {SP SN}
-foreach net $edge_nets {
-    if {$net ni $corridor_nets} {error "port $net has no corridor line"}
-}
 set corridor_nets [concat $edge_nets [lmap net $corridor_nets {
     if {$net in $edge_nets} continue
     set net

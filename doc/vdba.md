@@ -11,10 +11,14 @@ The `vdba` block is the voltage differencing part of the VDBA of the reference p
 | Z | output | current output, sinks Gm·(VP − VN), to be held at VCM (0.9 V) |
 | BN | output | nfet bias line of the reference, decoupled by a 10 µm × 10 µm nfet capacitor |
 | BP | output | pfet bias line of the reference, decoupled by a 10 µm × 10 µm pfet capacitor |
+| SP | inout | source of the VP side of the pair, for a lead across the degeneration. Leave it open where no lead is used. |
+| SN | inout | source of the VN side of the pair, for a lead across the degeneration. Leave it open where no lead is used. |
 | VDD | supply | 1.8 V |
 | VSS | supply | 0 V and the substrate |
 
 BN and BP drive gates only. A load that draws current from them shifts every bias current of the block.
+
+SP and SN are nodes of the signal path. A capacitor between them, such as the lead of the low-pass filter, bypasses the degeneration at high frequency. Any other load on them unbalances the pair or shifts its currents, so connect nothing else to them.
 
 ## Circuit
 
@@ -125,7 +129,7 @@ Every row holds there too, and `make crossings` ends in `crossings: PASS`. The t
 | `benches/loop.tcl` with `benches/loop.sp` | on the schematic only: the mirror loop's gain by Tian's method at the mirror gate | loop_dc_db, loop_unity_mhz, loop_margin_deg |
 | `benches/gm_shares.sp` | on the schematic only: each device's share of the noise at 1 MHz, and the operating point that `benches/noise_model.tcl` needs | the shares and the model's inputs |
 
-The signed benches read top-level nets and their own sources only, so they run on the extracted netlist and under every layout fault. The path ratio is the largest ratio, from 1 MHz to 1 GHz, of |Iz/VN| (through the mirror) over |Iz/VP| (straight to Z), which shows peaking of the mirror loop without an inner node. The own rows `phase`, `input_capacitance` and `mirror_path` each give their reason in `signoff/vdba.common.toml`, and the loop margin of at least 60° is a row of `signoff/vdba_check.toml`.
+Every bench leaves SP and SN open, each on a net of its own. The signed benches read top-level nets and their own sources only, so they run on the extracted netlist and under every layout fault. The path ratio is the largest ratio, from 1 MHz to 1 GHz, of |Iz/VN| (through the mirror) over |Iz/VP| (straight to Z), which shows peaking of the mirror loop without an inner node. The own rows `phase`, `input_capacitance` and `mirror_path` each give their reason in `signoff/vdba.common.toml`, and the loop margin of at least 60° is a row of `signoff/vdba_check.toml`.
 
 ## Faults
 

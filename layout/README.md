@@ -39,6 +39,12 @@ The corridor is a column without devices between the left and right parts of eve
 that both channels carry has a vertical met2 line there, and so does a net that a channel splits
 (see below). Most port labels sit on these lines.
 
+SP and SN, the sources of the pair's two sides, take the two lines at the corridor's left end,
+away from the lines of Z and a. Both lines go on down past the lower channel, between the two
+tail halves, to the block's bottom edge, where SP and SN are labelled 0.42 um apart. Below their
+lowest tracks this adds 14.2 um of met2 to SP and 12.9 um to SN, which cross only the met1
+tracks of the lower channel. A lead between them is reached from below the block.
+
 A device wider than 10 um a finger is drawn in more fingers (XMP1 and XMP2 in 16 of 10 um, XMF
 in 3 of 7 um), and netgen merges them again. XCF is drawn in one 20 um finger, which makes it
 square. Finger widths and lengths are rounded to 10 nm, well inside LVS's 1%.
@@ -160,7 +166,8 @@ and DRC, LVS, extraction and the planted faults with `signoff run signoff/vdba.t
 
 ## Ports
 
-All seven are labelled in the top cell with `port make`, on met2.
+All nine are labelled in the top cell with `port make`, on met2, except BP and VDD, which are
+labelled on the met1 of their track.
 
 | port | where | direction |
 | --- | --- | --- |
@@ -168,6 +175,7 @@ All seven are labelled in the top cell with `port make`, on met2.
 | Z | corridor line | output current |
 | BN | corridor line | nfet bias line of the reference |
 | BP | left end of its upper track | pfet bias line of the reference |
+| SP, SN | bottom edge, at the foot of its corridor line | sources of the VP and VN sides of the pair |
 | VDD | left end of its upper track | supply |
 | VSS | corridor line | ground, the only net that taps the substrate |
 
