@@ -114,7 +114,7 @@ set left [concat [chain RMP $mirror_units VDD m1 up] \
 set right [concat [chain RMN $mirror_units VDD m2 up] \
     [interleave [half $filter 1] [half $reference 1]]]
 set resistor_order [concat {{XRDUM1 VSS VSS down}} [lreverse $left] \
-    [chain RDP $degeneration_half_units SP t up] [chain RDN $degeneration_half_units SN t up] $right {{XRDUM2 VSS VSS down}}]
+    [chain RDP $degeneration_half_units s1 t up] [chain RDN $degeneration_half_units s2 t up] $right {{XRDUM2 VSS VSS down}}]
 puts "vdba: resistor order [lmap unit $resistor_order {lindex $unit 0}]"
 
 # Describe the resistor array
@@ -252,15 +252,13 @@ set corridor_nets [lsort -unique [lmap net $lower_nets {
     set net
 }]]
 
-# Put the pair's sources at the left end of the corridor, away from Z and a
+# Give the pair's sources s1 and s2 a corridor line each
 #
-# They get a line even where only one channel carries them, as with the pair's
-# sides in one row each, because the line takes them down to the bottom edge.
-set edge_nets {SP SN}
-set corridor_nets [concat $edge_nets [lmap net $corridor_nets {
-    if {$net in $edge_nets} continue
-    set net
-}]]
+# Their lines go on down to the bottom edge as the ports SP and SN, so they
+# get one even where only one channel carries them, as with the pair's sides
+# in one row each.
+set edge_ports {s1 SP s2 SN}
+set corridor_nets [lsort -unique [concat $corridor_nets [dict keys $edge_ports]]]
 while 1 {
     lassign [place_rows $corridor_nets] rows corridor
     set lower_pins [concat [side_pins [dict get $rows lower] up] [side_pins [dict get $rows band] down]]
@@ -320,17 +318,17 @@ dict for {net x} $corridor {
     foreach y $ys {draw_via1 $x $y}
 }
 
-# Extend the corridor lines of SP and SN down to the bottom edge, between the tail halves
+# Extend the corridor lines of s1 and s2 down to the bottom edge, between the tail halves
 set bottom [tcl::mathfunc::min {*}[lmap entry [dict get $rows lower] {
     lassign $entry device x y
     expr {$y + [lindex [dict get $device bbox] 1]}
 }]]
 set edge_pins [dict create]
-foreach net $edge_nets {
+dict for {net port} $edge_ports {
     set x [dict get $corridor $net]
     set y [expr {$bottom + 0.16}]
     draw_riser $x $y [tcl::mathfunc::min {*}[dict get $net_tracks $net]]
-    dict set edge_pins $net [list $x $y]
+    dict set edge_pins $port [list $x $y]
 }
 
 # Label the ports at the edge, on their corridor line, or else at the left end of a track

@@ -11,8 +11,8 @@ set pair_device_gap 0.8
 proc pair_device {name side} {
     global pair_finger_width pair_length pair_fingers
     set nets [dict get {
-        XM1A {Z VP SP t} XM1B {Z VP SP t}
-        XM2A {a VN SN t} XM2B {a VN SN t}
+        XM1A {Z VP s1 t} XM1B {Z VP s1 t}
+        XM2A {a VN s2 t} XM2B {a VN s2 t}
         XMD1 {t t t t} XMD2 {t t t t}
         XMD3 {t t t t} XMD4 {t t t t}
     } $name]
