@@ -18,7 +18,7 @@ The `vdba` block is the voltage differencing part of the VDBA of the reference p
 
 BN and BP drive gates only. A load that draws current from them shifts every bias current of the block.
 
-SP and SN are nodes of the signal path. A capacitor between them, such as the lead of the low-pass filter, bypasses the degeneration at high frequency. Any other load on them unbalances the pair or shifts its currents, so connect nothing else to them.
+SP and SN are nodes of the signal path. A capacitor between them, such as the phase-lead capacitor of the low-pass filter, bypasses the degeneration at high frequency. Any other load on them unbalances the pair or shifts its currents, so connect nothing else to them.
 
 ## Circuit
 
@@ -57,7 +57,7 @@ R5 is not part of the block. It is the load of Z in the filter, stated once as `
 
 ## Results
 
-Figures after extraction, from `signoff run signoff/vdba.toml` on the layout built by `make layout` at commit 0c191a5. The run ends in SIGNOFF PASS.
+Figures after extraction, from `signoff run signoff/vdba.toml` on the layout built by `make layout` at commit a674808, which brings out SP and SN. The run ends in SIGNOFF PASS.
 
 | Figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|---|
@@ -68,19 +68,19 @@ Figures after extraction, from `signoff run signoff/vdba.toml` on the layout bui
 | Noise at 10 MHz (nV/√Hz) | 18.6 | 15.9 | 22.6 | 17.0 | 24.0 | 14.8 | 21.0 | |
 | Noise, 1 kHz to 10 MHz (µVrms) | 60.8 | 52.8 | 72.5 | 55.4 | 76.1 | 50.1 | 68.7 | |
 | Supply (µA) | 147.1 | 120.1 | 184.1 | 104.6 | 161.1 | 142.4 | 217.3 | ≤ 220 |
-| Phase of Gm at 1.59 MHz (deg) | −0.53 | −0.53 | −0.55 | −0.62 | −0.64 | −0.44 | −0.46 | ≥ −1.0 |
+| Phase of Gm at 1.59 MHz (deg) | −0.53 | −0.53 | −0.54 | −0.62 | −0.63 | −0.44 | −0.45 | ≥ −1.0 |
 | Capacitance at VP at 1.59 MHz (pF) | 0.150 | 0.149 | 0.154 | 0.147 | 0.150 | 0.152 | 0.159 | ≤ 0.3 |
-| Mirror path over straight path, 1 MHz to 1 GHz (dB) | 0.79 | 0.86 | 0.63 | 0.87 | 0.65 | 0.84 | 0.60 | ≤ 1.0 |
+| Mirror path over straight path, 1 MHz to 1 GHz (dB) | 0.78 | 0.85 | 0.63 | 0.87 | 0.65 | 0.84 | 0.59 | ≤ 1.0 |
 | Supply after power-up (µA) | 147.1 | 120.1 | 184.1 | 104.6 | 161.1 | 142.4 | 217.3 | 60 to 220 |
 | BN after power-up (V) | 0.589 | 0.628 | 0.540 | 0.638 | 0.548 | 0.618 | 0.534 | 0.5 to 1.0 |
 
-In 40 mismatch samples at tt, k lies between 1.544 and 1.607, with a mean of 1.576 and a sigma of 0.016. The long form (`make long`, 300 samples at tt on the extracted netlist) is given below.
+In 40 mismatch samples at tt, k lies between 1.544 and 1.607, with a mean of 1.576 and a sigma of 0.016. Against `signoff run signoff/vdba.toml --only spec` on the layout of commit e53810d, which has no SP and SN, the lines that bring them out move no figure by more than 0.65 %. The lag of Gm falls by 0.56 % to 0.61 % and the mirror path by 0.51 % to 0.64 % at the seven corners, and every other figure of the table moves by under 0.02 %. The long form (`make long`, 300 samples at tt on the extracted netlist) is given below.
 
 Every binding row and every own row is met. k at ff_hot keeps 0.018 above the row's 1.50, where the hand sizes of attempt 5 kept 0.035. illquad's pair is 1 µm narrower, and extraction takes some Gm that the sizing does not see. At tt this run gives 258.4 µS, which is 0.65 % below the 260.1 µS that `bin/illquad vdba` predicts and 0.19 % below the 258.9 µS of the gm bench on the schematic (`signoff sim signoff/vdba.toml gm --schematic`, see [Sizing the vdba block from gm/ID tables](sizing.md), section Predictions against the gm bench).
 
 The stretch rows are the design's own budget for the block, its share of the rows of the low-pass filter, and they are missed where the table shows it. THD within −46 dB (`thd_budget`) is asked because the second harmonics of the transconductor and the TIA add nearly in phase, and together they must stay under the low-pass THD row of −40 dB. It is missed at tt_cold and ss_cold, by at most 1.7 dB. The design also holds THD to −44 dB at every corner and crossing, so that the TIA's crossover distortion keeps room under that row. That is met at every corner and missed by 0.31 dB at the crossing of ss −40 C and 1.71 V (see below). Noise within 20 nV/√Hz (`noise_budget`) is the block's part of the low-pass noise row of 200 µVrms, whose rest goes to the TIA, R5, R1, R2 and the level shift. It is missed at the three 125 C corners, by at most 20 % (23.9 nV/√Hz at ss_hot). Supply within 150 µA (`supply_budget`), the block's share of the low-pass supply row of 300 µA, is missed at the three 125 C corners. Because a constant-gm bias draws most at ff_hot, the design allows the block up to 190 µA there, which leaves 110 µA of that row for the TIA, the level shift and its V/R generator. The block misses this by 27.3 µA, because the THD at the cold corners needs the tail current that a constant-gm bias raises by a factor of 2.1 from ss_cold to ff_hot. Noise and supply trade through Gm, as the next section shows. The attempts at the output topology are recorded in [Noise study of the VDBA transconductor](vdba_noise_study.md).
 
-The layout is 140.7 µm × 61.7 µm (8,669 µm² by signoff's figure). It is clean in DRC (Magic's full rules and the kit's KLayout deck) and matches its schematic in LVS. The input pair is a cross-quad with a dummy at both ends of each row inside a deep n-well pocket, and a closed p+ guard ring on VSS surrounds the pocket. `make check-guard` runs two layout rules on it: the guard-ring rule, and the common-centroid rule, which finds the VP and VN centroids 0.000 µm apart against its bound of 0.284 µm (a twentieth of the pair's 5.670 µm pitch) and a dummy 1.38 µm beyond each row end. LVS does not see the dummies, because netgen drops shorted devices, so the common-centroid rule is what checks them. The floorplan is given in [vdba layout](../layout/README.md).
+The layout is 140.7 µm × 61.7 µm (8,677 µm² by signoff's figure). It is clean in DRC (Magic's full rules and the kit's KLayout deck) and matches its schematic in LVS. The input pair is a cross-quad with a dummy at both ends of each row inside a deep n-well pocket, and a closed p+ guard ring on VSS surrounds the pocket. `make check-guard` runs two layout rules on it: the guard-ring rule, and the common-centroid rule, which finds the VP and VN centroids 0.000 µm apart against its bound of 0.284 µm (a twentieth of the pair's 5.670 µm pitch) and a dummy 1.38 µm beyond each row end. LVS does not see the dummies, because netgen drops shorted devices, so the common-centroid rule is what checks them. The floorplan is given in [vdba layout](../layout/README.md).
 
 ## Supply and Gm
 

@@ -39,11 +39,17 @@ The corridor is a column without devices between the left and right parts of eve
 that both channels carry has a vertical met2 line there, and so does a net that a channel splits
 (see below). Most port labels sit on these lines.
 
-SP and SN, the sources of the pair's two sides, take the two lines at the corridor's left end,
-away from the lines of Z and a. Both lines go on down past the lower channel, between the two
-tail halves, to the block's bottom edge, where SP and SN are labelled 0.42 um apart. Below their
-lowest tracks this adds 14.2 um of met2 to SP and 12.9 um to SN, which cross only the met1
-tracks of the lower channel. A lead between them is reached from below the block.
+The sources of the pair's two sides, nets s1 and s2 of the scripts, are the ports SP and SN.
+Their corridor lines go on down past the lower channel, between the two tail halves, to the
+block's bottom edge, where SP and SN are labelled 0.42 um apart, so a capacitor between them is
+reached from below the block. Below their lowest tracks this adds 14.2 um of met2 to s1 and
+12.9 um to s2, which cross only the met1 tracks of the lower channel. The extracted netlists of
+`signoff run signoff/vdba.toml` with and without these lines differ by 2.4 fF on SP and 2.3 fF
+on SN, of which 1.6 fF lies between them, 0.2 fF couples SP to a and none couples either to Z.
+The corridor keeps its order, in which the line of s1 stands beside that of a. With s1 and s2
+moved to the corridor's left end (commit 8a0d3ce), most of the 3.5 fF between s1 and a was gone,
+and the mirror path of the gm bench rose by 2.8 % to 3.8 % at the seven corners in
+`signoff run signoff/vdba.toml`, so the lines stay where they are.
 
 A device wider than 10 um a finger is drawn in more fingers (XMP1 and XMP2 in 16 of 10 um, XMF
 in 3 of 7 um), and netgen merges them again. XCF is drawn in one 20 um finger, which makes it
@@ -185,10 +191,10 @@ labelled on the met1 of their track.
 | --- | --- | --- |
 | bbox | (0.000, -10.100) to (140.670, 51.630) um, 140.7 x 61.7 um, 8684 um2 | `make layout` |
 | tracks | 10 tracks below the band (no net split), 15 above (no net split) | `make layout` |
-| area | vdba.area_um2=8669.3 | `signoff run signoff/vdba.toml -v` |
+| area | vdba.area_um2=8677.1 | `signoff run signoff/vdba.toml -v` |
 | DRC | pass vdba: no violation | `signoff run signoff/vdba.toml -v` |
-| LVS | pass vdba: 65 devices and 7 ports match | `signoff run signoff/vdba.toml -v` |
-| PEX | pass vdba: 984 fF and 0 resistors of wiring | `signoff run signoff/vdba.toml -v` |
+| LVS | pass vdba: 65 devices and 9 ports match | `signoff run signoff/vdba.toml -v` |
+| PEX | pass vdba: 986.9 fF and 0 resistors of wiring | `signoff run signoff/vdba.toml -v` |
 | faults | PASS, 4 of 4 items passed | `signoff run signoff/vdba.toml -v` |
 | guard ring | guard ring: PASS (8 pair gates inside a closed VSS ring), each gate 11.155 um from ring 6 | `make check-guard` |
 | common centroid | common centroid: PASS (4 pair devices in 2 rows share one centroid, each row between dummies), centroids 0.000 um apart (bound 0.284 um), dummies 1.380 um from the pair | `make check-guard` |
