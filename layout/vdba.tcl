@@ -251,6 +251,14 @@ set corridor_nets [lsort -unique [lmap net $lower_nets {
     if {$net ni $upper_nets} continue
     set net
 }]]
+
+# Give the pair's sources s1 and s2 a corridor line each
+#
+# Their lines go on down to the bottom edge as the ports SP and SN, so they
+# get one even where only one channel carries them, as with the pair's sides
+# in one row each.
+set edge_ports {s1 SP s2 SN}
+set corridor_nets [lsort -unique [concat $corridor_nets [dict keys $edge_ports]]]
 while 1 {
     lassign [place_rows $corridor_nets] rows corridor
     set lower_pins [concat [side_pins [dict get $rows lower] up] [side_pins [dict get $rows band] down]]
@@ -310,9 +318,24 @@ dict for {net x} $corridor {
     foreach y $ys {draw_via1 $x $y}
 }
 
-# Label the ports on their corridor line, or else at the left end of a track
-foreach net {VP VN Z BN BP VDD VSS} {
-    if {[dict exists $corridor $net]} {
+# Extend the corridor lines of s1 and s2 down to the bottom edge, between the tail halves
+set bottom [tcl::mathfunc::min {*}[lmap entry [dict get $rows lower] {
+    lassign $entry device x y
+    expr {$y + [lindex [dict get $device bbox] 1]}
+}]]
+set edge_pins [dict create]
+dict for {net port} $edge_ports {
+    set x [dict get $corridor $net]
+    set y [expr {$bottom + 0.16}]
+    draw_riser $x $y [tcl::mathfunc::min {*}[dict get $net_tracks $net]]
+    dict set edge_pins $port [list $x $y]
+}
+
+# Label the ports at the edge, on their corridor line, or else at the left end of a track
+foreach net {VP VN Z BN BP SP SN VDD VSS} {
+    if {[dict exists $edge_pins $net]} {
+        port_label $net metal2 {*}[dict get $edge_pins $net]
+    } elseif {[dict exists $corridor $net]} {
         set ys [dict get $net_tracks $net]
         port_label $net metal2 [dict get $corridor $net] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
     } elseif {[dict exists $net_tracks $net]} {
