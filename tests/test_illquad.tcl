@@ -94,12 +94,12 @@ foreach {name arguments} {
     check "$name is sized" {$status == 0} $errors
 }
 set range [illquad::filter::range 1]
-check "range of the block: R 2.028 k to 202.8 k, C 5 p to 20 p, f0 39.24 k to 2.496 M" {
+check "range of the block: R 2.028 k to 202.8 k, C 5 p to 20 p, f0 39.24 k to 2.512 M" {
     [near [dict get $range r_min] 2028.22 1e-5] && [near [dict get $range r_max] 202822 1e-5]
-    && [near [dict get $range f0_min] 39.24e3 1e-3] && [near [dict get $range f0_max] 2.496e6 1e-3]
+    && [near [dict get $range f0_min] 39.24e3 1e-3] && [near [dict get $range f0_max] 2.512e6 1e-3]
 } $range
 check "the lag limit is the block's phase row over its worst phase" {
-    [near [illquad::vdba_block::f0_max] [expr {1.59e6*1.0/0.637}] 1e-9]
+    [near [illquad::vdba_block::f0_max] [expr {1.59e6*1.0/0.633}] 1e-9]
 } [illquad::vdba_block::f0_max]
 check "a given gm drops the lag limit" {[dict get [illquad::filter::range 0] f0_max] > 20e6} [illquad::filter::range 0]
 

@@ -18,7 +18,7 @@ namespace eval illquad::vdba_block {
     variable r5_ohm 6084.67
 
     # lag of Gm at 1.59 MHz, its worst corner, and the block's own phase row
-    variable phase_deg -0.637
+    variable phase_deg -0.633
     variable phase_corner ss_hot
     variable phase_frequency 1.59e6
     variable phase_row_deg -1.0

@@ -1,6 +1,6 @@
 # illquad
 
-illquad sizes a continuous-time biquad built around one voltage differencing buffered amplifier (VDBA) and its constant-gm bias, and carries the SKY130 blocks that prove the sizing after extraction, over corners and mismatch. The filter topology is that of the reference paper, Single VDBA based Multifunction Filter (section 2). The first block is `vdba`, the transconductor with its constant-gm reference (see its datasheet, [vdba: transconductor and constant-gm reference](doc/vdba.md)). The sizing tool `bin/illquad` returns the filter's passives, K and gm, sweeps gm/ID tables of the kit's nfet and pfet at every corner, and sizes the vdba block from them and writes its `xschem/vdba.params` (see [Sizing the vdba block from gm/ID tables](doc/sizing.md)). The low-pass biquad `biquad_lp` and its TIA are not built yet. The paper's equations are derived again by a sympy test, and the entries that disagree are listed in [Errata of the reference paper](doc/errata.md).
+illquad sizes a continuous-time biquad built around one voltage differencing buffered amplifier (VDBA) and its constant-gm bias, and carries the SKY130 blocks that prove the sizing after extraction, over corners and mismatch. The filter topology is that of the reference paper, Single VDBA based Multifunction Filter (section 2). The first block is `vdba`, the transconductor with its constant-gm reference (see its datasheet, [vdba: transconductor and constant-gm reference](doc/vdba.md)). The block brings out the sources of its pair's two sides, SP and SN, for the phase-lead capacitor of the low-pass filter. The sizing tool `bin/illquad` returns the filter's passives, K and gm, sweeps gm/ID tables of the kit's nfet and pfet at every corner, and sizes the vdba block from them and writes its `xschem/vdba.params` (see [Sizing the vdba block from gm/ID tables](doc/sizing.md)). The low-pass biquad `biquad_lp` and its TIA are not built yet. The paper's equations are derived again by a sympy test, and the entries that disagree are listed in [Errata of the reference paper](doc/errata.md).
 
 ## Commands
 
@@ -40,7 +40,7 @@ illquad sizes only what the kit and the vdba block can build, and refuses anythi
 |---|---|---|
 | Every resistor, R5 included | 2.028 kΩ to 202.8 kΩ | 1 to 100 units of the block's res_high_po (1.41 µm × 7.6 µm, 2.028 kΩ at tt), one width for every resistor |
 | Every capacitor | 5 pF to 20 pF | cap_mim_m3_1 arrays; below 5 pF the 0.15 pF that the block adds at VP moves f0 by more than 1.5 %, and above 20 pF two capacitors take half of the filter's area row |
-| f0 with the block's gm | 39.24 kHz to 2.496 MHz | the largest R with the largest C, and the block's lag of −0.637° at 1.59 MHz (ss_hot, `signoff run signoff/vdba.toml`), which grows with f0 and reaches the −1.0° of its own phase row at 2.496 MHz |
+| f0 with the block's gm | 39.24 kHz to 2.512 MHz | the largest R with the largest C, and the block's lag of −0.633° at 1.59 MHz (ss_hot, `signoff run signoff/vdba.toml`), which grows with f0 and reaches the −1.0° of its own phase row at 2.512 MHz |
 | f0 with `--gm` | 39.24 kHz to 22.19 MHz | the passives alone, because illquad does not know the lag of another VDBA |
 
 A ratio that takes a component out of its range is refused as well, so the range of Q at a given gain is narrower than the topology allows.
