@@ -33,7 +33,7 @@ instance XDUT vdba {VP b VN vn Z z BN bn BP bp SP sp SN sn VDD VDD VSS VSS}
 instance XTIA tia {VCM VCM Z z W VOUT BN bn BP bp VDD VDD VSS VSS}
 
 # Level shift into node a and the n-input reference
-instance XLS level_shift {VIN VIN A a VCM VCM PG pg VDD VDD VSS VSS BN bn BP bp}
+instance XLS level_shift {VIN VIN A a VCM VCM PG pg VDD VDD VSS VSS BP bp}
 instance XREP vn_ref {VCM VCM PG pg VN vn VDD VDD VSS VSS}
 
 # Filter: R1 from VIN to a, R2 from a to b, C3 from b to VSS, C4 from VOUT to a
