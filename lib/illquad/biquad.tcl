@@ -177,6 +177,7 @@ proc illquad::biquad::read_params {path} {
         illquad::refuse "no params file $path"
     }
     set child [interp create -safe]
+    set before [$child eval {info vars}]
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -186,6 +187,7 @@ proc illquad::biquad::read_params {path} {
     }
     set values {}
     foreach name [$child eval {info vars}] {
+        if {$name in $before} continue
         dict set values $name [$child eval [list set $name]]
     }
     interp delete $child
@@ -205,6 +207,57 @@ proc illquad::biquad::filter_at {corner sizes vdba tia {ca 0.0}} {
         ca $ca cb [expr {[dict get $vdba cin_pf]*1e-12}] \
         gm [expr {[dict get $vdba gm_us]*1e-6}] x [dict get $vdba x] \
         rd [expr {2*$degeneration_half_units*$unit}] clead [mim_capacitance $corner $lead_side] \
-        r5 [expr {$r5_units*$unit}] cf [mim_capacitance $corner $cf_side] \
+        r5 [expr {$r5_units*$unit}] cf [mim_capacitance $corner $feedback_side] \
         vdba_lag_deg [expr {-[dict get $vdba phase_deg]}] tia_lag_deg [dict get $tia lag_deg]]
+}
+
+# capacitance at node a: the drains of the level-shift source
+#
+# A device of nf fingers has int((nf + 1)/2) drain stripes, each one finger
+# wide; the junction is read at the source's own gate and drain voltages.
+proc illquad::biquad::node_a {corner sizes} {
+    dict with sizes {}
+    set stripes [expr {int(($source_fingers + 1)/2)}]
+    set cjd [illquad::vdba::column sky130_fd_pr__pfet_01v8 $corner $pfet_length 1.0 0.4 0 cjd_w \
+        [illquad::vdba::finger $pfet_finger_width 1]]
+    return [expr {$stripes*$pfet_finger_width*$cjd}]
+}
+
+# merged sizes of the low-pass block from its params files
+proc illquad::biquad::sizes {} {
+    set folder [file join $illquad::vdba::root xschem]
+    set sizes {}
+    foreach name {vdba tia level_shift biquad_lp} {
+        set sizes [dict merge $sizes [read_params [file join $folder $name.params]]]
+    }
+    return $sizes
+}
+
+# predictions of the low-pass block at every corner of the specification
+#
+# The vdba and the TIA are predicted from their own params, so one dict of
+# sizes cannot mix the two, whose names overlap.
+proc illquad::biquad::predict_corners {{report ""}} {
+    set folder [file join $illquad::vdba::root xschem]
+    set vdba_sizes [read_params [file join $folder vdba.params]]
+    set tia_sizes [read_params [file join $folder tia.params]]
+    set sizes [dict merge $vdba_sizes [read_params [file join $folder level_shift.params]] \
+        [read_params [file join $folder biquad_lp.params]] [dict create feedback_side [dict get $tia_sizes feedback_side]]]
+    set predictions {}
+    foreach corner [dict keys $illquad::vdba::corners] {
+        set started [clock milliseconds]
+        set vdba [illquad::vdba::predict $vdba_sizes $corner]
+        set tia [illquad::tia::predict $tia_sizes $corner]
+        set filter [filter_at $corner $sizes $vdba $tia [node_a $corner $sizes]]
+        set figures [predict $filter]
+        dict set figures vdba_lag_deg [dict get $filter vdba_lag_deg]
+        dict set figures tia_lag_deg [dict get $filter tia_lag_deg]
+        dict set figures cb_pf [expr {[dict get $filter cb]*1e12}]
+        dict set figures ca_pf [expr {[dict get $filter ca]*1e12}]
+        dict set predictions $corner $figures
+        if {$report ne ""} {
+            {*}$report [format "lp: %s done, %.1f s" $corner [expr {([clock milliseconds] - $started)/1000.0}]]
+        }
+    }
+    return $predictions
 }
