@@ -1,7 +1,7 @@
 # illquad top-level make
 
 PYTHON_EXE ?= /opt/eda/bin/python3
-NETLIST_CELLS = demo vdba vdba_r5
+NETLIST_CELLS = demo vdba vdba_r5 tia
 SIGNOFF_CONFIGS = signoff/vdba.toml signoff/biquad_lp.toml
 
 .PHONY: all signoff test check-guard clean
@@ -17,6 +17,7 @@ netlist/demo.spice: xschem/demo_mirror.sch
 xschem/cgm_ref.sch xschem/cgm_ref.sym xschem/vdba_gm.sch xschem/vdba_gm.sym xschem/vdba_r5.sch xschem/vdba_r5.sym: xschem/vdba.params
 xschem/vdba.sch xschem/vdba.sym: xschem/vdba.params xschem/cgm_ref.sym xschem/vdba_gm.sym
 netlist/vdba.spice: xschem/cgm_ref.sch xschem/vdba_gm.sch
+xschem/tia.sch xschem/tia.sym: xschem/vdba.params xschem/tia.params
 
 # sign-off of every configuration, whole
 signoff: netlist layout

@@ -52,17 +52,20 @@ proc loop::rewrite {text subckt net moves} {
 # control lines of both runs, writing frequency and the loop gain T
 #
 # The probe lies inside an instance, so its source and net are named by the
-# instance path (xdut.xgm gives v.xdut.xgm.vloop_probe and xdut.xgm.g).
+# instance path (xdut.xgm gives v.xdut.xgm.vloop_probe and xdut.xgm.g_drive).
+# The voltage is read on the driver side, which is always a net of the
+# instance's own, and the injected 1 V is added back in the first run: a net
+# that is a port of the subcircuit has no name inside the instance.
 proc loop::control {path net start stop points} {
     set voltage v.$path.vloop_probe
     set current i.$path.iloop_probe
-    set node v($path.$net)
+    set node v($path.${net}_drive)
     return [join [list \
         ".control" \
         "set num_threads=1" \
         "alter $voltage acmag=1" \
         "ac dec $points $start $stop" \
-        "let v_inject = $node" \
+        "let v_inject = $node + 1" \
         "let i_inject = i($voltage)" \
         "alter $voltage acmag=0" \
         "alter $current acmag=1" \

@@ -91,6 +91,17 @@ if {$status == 0} {
     puts [format "     dc %.3f dB, unity %.3f MHz, margin %.2f deg" [dict get $figures dc_db] \
         [expr {[dict get $figures unity_hz]/1e6}] [dict get $figures margin_deg]]
 }
+# the same loop broken at a net that is a port of the subcircuit, which has no name inside the instance
+set status [catch {
+    loop::run $work [file join $cases empty_header.spice] [file join $cases port_cells.spice] \
+        [file join $cases port_bench.sp] amp xamp y {ro:2}
+} figures]
+check "known loop broken at a port runs" {$status == 0} $figures
+if {$status == 0} {
+    check "known loop broken at a port gives the same margin, 36.90 deg" {
+        abs([dict get $figures margin_deg] - 36.90) < 0.5 && abs([dict get $figures unity_hz]/27.714e6 - 1) < 0.01
+    } $figures
+}
 set status [catch {
     loop::run $work [file join $cases empty_header.spice] [file join $cases no_such_cells.spice] \
         [file join $cases known_bench.sp] amp xamp y {ro:2}

@@ -1,0 +1,3 @@
+* Environment of the known loop, its net y at the top level
+xamp y 0 amp
+.end
