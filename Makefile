@@ -1,7 +1,7 @@
 # illquad top-level make
 
 PYTHON_EXE ?= /opt/eda/bin/python3
-NETLIST_CELLS = demo vdba vdba_r5 level_shift vn_ref
+NETLIST_CELLS = demo vdba vdba_r5 tia level_shift vn_ref biquad_lp
 SIGNOFF_CONFIGS = signoff/vdba.toml signoff/biquad_lp.toml
 
 .PHONY: all signoff test check-guard clean
@@ -18,6 +18,9 @@ xschem/cgm_ref.sch xschem/cgm_ref.sym xschem/vdba_gm.sch xschem/vdba_gm.sym xsch
 xschem/vdba.sch xschem/vdba.sym: xschem/vdba.params xschem/cgm_ref.sym xschem/vdba_gm.sym
 netlist/vdba.spice: xschem/cgm_ref.sch xschem/vdba_gm.sch
 xschem/level_shift.sch xschem/level_shift.sym xschem/vn_ref.sch xschem/vn_ref.sym: xschem/vdba.params xschem/level_shift.params
+xschem/tia.sch xschem/tia.sym: xschem/vdba.params xschem/tia.params
+xschem/biquad_lp.sch xschem/biquad_lp.sym: xschem/vdba.params xschem/biquad_lp.params xschem/vdba.sym xschem/tia.sym xschem/level_shift.sym xschem/vn_ref.sym
+netlist/biquad_lp.spice: xschem/cgm_ref.sch xschem/vdba_gm.sch xschem/vdba.sch xschem/tia.sch xschem/level_shift.sch xschem/vn_ref.sch
 
 # sign-off of every configuration, whole
 signoff: netlist layout
