@@ -71,5 +71,10 @@ dict set filter tia_lag_deg 2000
 set status [catch {illquad::biquad::predict $filter} message]
 check "a lag that passes -90 deg below f0/20 fails" {$status == 1 && [string match "*already past -90 deg*" $message]} $message
 
+puts "-- illquad lp refuses an option"
+set status [catch {exec tclsh [file join $root bin illquad] lp --x 1} message options]
+set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+check "illquad lp --x 1 exits 2 with one line" {$code == 2 && [llength [split [string trim $message] \n]] == 1} "$code $message"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -197,8 +197,10 @@ proc illquad::biquad::read_params {path} {
 # the filter at a corner from the blocks' predictions and the drawn passives
 #
 # vdba holds the vdba's predictions at the corner (gm_us, x, phase_deg,
-# cin_pf), tia the TIA's (lag_deg at the lag frequency), and sizes the merged
-# params of vdba, tia and biquad_lp.
+# cin_pf), tia the TIA's (lag_deg, the phase of Vw/Iz at the lag frequency,
+# negative for a lag), and sizes the merged params of vdba, level_shift and
+# biquad_lp. The TIA's phase already holds Cf across R5, so Cf is not added
+# again.
 proc illquad::biquad::filter_at {corner sizes vdba tia {ca 0.0}} {
     dict with sizes {}
     set unit [illquad::vdba::unit_resistance $corner]
@@ -207,8 +209,8 @@ proc illquad::biquad::filter_at {corner sizes vdba tia {ca 0.0}} {
         ca $ca cb [expr {[dict get $vdba cin_pf]*1e-12}] \
         gm [expr {[dict get $vdba gm_us]*1e-6}] x [dict get $vdba x] \
         rd [expr {2*$degeneration_half_units*$unit}] clead [mim_capacitance $corner $lead_side] \
-        r5 [expr {$r5_units*$unit}] cf [mim_capacitance $corner $feedback_side] \
-        vdba_lag_deg [expr {-[dict get $vdba phase_deg]}] tia_lag_deg [dict get $tia lag_deg]]
+        r5 [expr {$r5_units*$unit}] cf 0.0 \
+        vdba_lag_deg [expr {-[dict get $vdba phase_deg]}] tia_lag_deg [expr {-[dict get $tia lag_deg]}]]
 }
 
 # capacitance at node a: the drains of the level-shift source
@@ -223,16 +225,6 @@ proc illquad::biquad::node_a {corner sizes} {
     return [expr {$stripes*$pfet_finger_width*$cjd}]
 }
 
-# merged sizes of the low-pass block from its params files
-proc illquad::biquad::sizes {} {
-    set folder [file join $illquad::vdba::root xschem]
-    set sizes {}
-    foreach name {vdba tia level_shift biquad_lp} {
-        set sizes [dict merge $sizes [read_params [file join $folder $name.params]]]
-    }
-    return $sizes
-}
-
 # predictions of the low-pass block at every corner of the specification
 #
 # The vdba and the TIA are predicted from their own params, so one dict of
@@ -242,7 +234,7 @@ proc illquad::biquad::predict_corners {{report ""}} {
     set vdba_sizes [read_params [file join $folder vdba.params]]
     set tia_sizes [read_params [file join $folder tia.params]]
     set sizes [dict merge $vdba_sizes [read_params [file join $folder level_shift.params]] \
-        [read_params [file join $folder biquad_lp.params]] [dict create feedback_side [dict get $tia_sizes feedback_side]]]
+        [read_params [file join $folder biquad_lp.params]]]
     set predictions {}
     foreach corner [dict keys $illquad::vdba::corners] {
         set started [clock milliseconds]
@@ -260,4 +252,20 @@ proc illquad::biquad::predict_corners {{report ""}} {
         }
     }
     return $predictions
+}
+
+# illquad lp: the low-pass block's predictions at every corner
+proc illquad::biquad::run {arguments} {
+    if {[llength $arguments]} {
+        illquad::refuse "lp takes no options, got '[lindex $arguments 0]'"
+    }
+    set predictions [predict_corners puts]
+    puts ""
+    puts [format "| %-8s | %8s | %7s | %8s | %9s | %9s | %7s | %7s |" corner f0_ratio Q "gain dB" "vdba lag" "TIA lag" "Cb pF" "Ca pF"]
+    puts "|----------|----------|---------|----------|-----------|-----------|---------|---------|"
+    dict for {corner figures} $predictions {
+        dict with figures {}
+        puts [format "| %-8s | %8.4f | %7.4f | %8.3f | %9.3f | %9.3f | %7.3f | %7.3f |" \
+            $corner $f0_ratio $q $gain_db $vdba_lag_deg $tia_lag_deg $cb_pf $ca_pf]
+    }
 }
