@@ -45,6 +45,7 @@ check-guard: build/gds/vdba.gds
 .PHONY: check-schematic
 check-schematic: netlist
 	signoff sim signoff/vdba_check.toml loop check --schematic --samples 0
+	signoff sim signoff/biquad_lp_check.toml loop generator_powerup --schematic --samples 0
 
 # gm/ID tables of the nfet and pfet at every corner, JOBS ngspice runs at a time
 JOBS ?= $(shell nproc)
@@ -65,8 +66,11 @@ clean:
 
 # long form of the benches: every corner and 300 mismatch samples
 .PHONY: long
+#
+# The low-pass block has no layout yet, so its Q runs on the schematic.
 long: netlist layout
 	signoff sim signoff/vdba.toml gm --samples 300
+	signoff sim signoff/biquad_lp.toml ac --schematic --corner tt --samples 300
 
 # crossings of the specification's ranges, outside CI
 #
