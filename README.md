@@ -1,6 +1,6 @@
 # illquad
 
-illquad sizes a continuous-time biquad built around one voltage differencing buffered amplifier (VDBA) and its constant-gm bias, and carries the SKY130 blocks that prove the sizing after extraction, over corners and mismatch. The filter topology is that of the reference paper, Single VDBA based Multifunction Filter (section 2). The first block is `vdba`, the transconductor with its constant-gm reference (see its datasheet, [vdba: transconductor and constant-gm reference](doc/vdba.md)). The block brings out the sources of its pair's two sides, SP and SN, for the phase-lead capacitor of the low-pass filter. The sizing tool `bin/illquad` returns the filter's passives, K and gm, sweeps gm/ID tables of the kit's nfet and pfet at every corner, and sizes the vdba block from them and writes its `xschem/vdba.params` (see [Sizing the vdba block from gm/ID tables](doc/sizing.md)). The low-pass biquad `biquad_lp` and its TIA are not built yet. The paper's equations are derived again by a sympy test, and the entries that disagree are listed in [Errata of the reference paper](doc/errata.md).
+illquad sizes a continuous-time biquad built around one voltage differencing buffered amplifier (VDBA) and its constant-gm bias, and carries the SKY130 blocks that prove the sizing after extraction, over corners and mismatch. The filter topology is that of the reference paper, Single VDBA based Multifunction Filter (section 2). The first block is `vdba`, the transconductor with its constant-gm reference (see its datasheet, [vdba: transconductor and constant-gm reference](doc/vdba.md)). The block brings out the sources of its pair's two sides, SP and SN, for the phase-lead capacitor of the low-pass filter. The sizing tool `bin/illquad` returns the filter's passives, K and gm, sweeps gm/ID tables of the kit's nfet and pfet at every corner, and sizes the vdba block from them and writes its `xschem/vdba.params` (see [Sizing the vdba block from gm/ID tables](doc/sizing.md)). The low-pass biquad `biquad_lp` is drawn on the schematic with its TIA, level shift and n-input reference, and runs every bench of its specification there (see [biquad_lp: low-pass Butterworth biquad](doc/biquad_lp.md)); its layout is not drawn yet, so it is not signed off. `bin/illquad tia` sizes its TIA from the same tables, and `bin/illquad lp` predicts its f0_ratio, Q and gain at every corner. The paper's equations are derived again by a sympy test, and the entries that disagree are listed in [Errata of the reference paper](doc/errata.md).
 
 ## Commands
 
@@ -9,7 +9,7 @@ illquad sizes a continuous-time biquad built around one voltage differencing buf
 | `make signoff` | the main job: exports every netlist from its xschem schematic, builds every layout with Magic from its Tcl script, and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | builds the gm/ID tables if they are missing (`make tables`), runs the project's tests and ends with a line `N passed, N failed` |
 
-Other targets are `make tables` (the gm/ID tables under build/tables, `JOBS=N` ngspice runs at a time; 5 min 4 s on two cores), `make netlist`, `make layout`, `make check-guard` (the guard-ring and common-centroid rules of the input pair on the built GDS), `make check-schematic` (the phase margin of the transconductor's mirror loop and each device's saturation margin over the swing, on the schematic at every corner), `make long` (the long form of the benches, with 300 mismatch samples) and `make crossings` (the crossings of the specification's ranges, outside CI). You run one attempt of the transconductor's noise study with `bash study/run_attempt.sh N`, and the vdba block scaled in supply against noise with `bash study/scale.sh S [S ...]` (see the datasheet's section Supply and Gm).
+Other targets are `make tables` (the gm/ID tables under build/tables, `JOBS=N` ngspice runs at a time; 5 min 4 s on two cores), `make netlist`, `make layout`, `make check-guard` (the guard-ring and common-centroid rules of the input pair on the built GDS), `make check-schematic` (the phase margin of the transconductor's mirror loop and each device's saturation margin over the swing, and the low-pass filter's TIA loop margin and generator power-up, on the schematic at every corner), `make long` (the long form of the benches, with 300 mismatch samples of the vdba's k and of the low-pass filter's Q) and `make crossings` (the crossings of the specification's ranges, outside CI). You run one attempt of the transconductor's noise study with `bash study/run_attempt.sh N`, and the vdba block scaled in supply against noise with `bash study/scale.sh S [S ...]` (see the datasheet's section Supply and Gm).
 
 ## Sizing a filter
 
@@ -99,7 +99,7 @@ To install, run `bash .ci/run`. It installs the Debian packages (tcl, tcllib) an
 
 | Folder | Contents |
 |---|---|
-| xschem/ | cell descriptions (`NAME.cell.tcl`), the device sizes (`vdba.params`, written by `bin/illquad params`), the schematics and symbols generated from them |
+| xschem/ | cell descriptions (`NAME.cell.tcl`), the device sizes (`vdba.params` written by `bin/illquad params`, `tia.params` written by `bin/illquad tia`, and the hand-written `level_shift.params` and `biquad_lp.params`), the schematics and symbols generated from them |
 | netlist/ | SPICE netlists exported from the schematics by `make netlist` |
 | layout/ | Magic Tcl scripts, one for each cell |
 | bin/, lib/illquad/ | the `illquad` command and its Tcl package: filter sizing, gm/ID sweeps and lookup, vdba sizing |
