@@ -29,7 +29,7 @@ First review
      - The noise budget added every source at unit gain, while the input noise of the VDBA peaks at 2.1·K near f0.
      - serious
      - The budget uses each source's transfer and is held at 125 C.
-     - The low-pass block and its noise bench are not built yet. Row ``noise`` of ``signoff/biquad_lp.toml`` (output noise from 1 kHz to 10 MHz at every corner) will cover it. The vdba row ``noise``, the most that the low-pass noise row allows at 125 C, holds at every corner, including the three 125 C corners.
+     - Row ``noise`` of ``signoff/biquad_lp.toml`` (output noise from 1 kHz to 10 MHz at every corner), met on the schematic (``signoff sim signoff/biquad_lp.toml ... --schematic``); the layout is not drawn yet: 194.0 uVrms at ss_hot. The vdba row ``noise``, the most that the low-pass noise row allows at 125 C, holds at every corner.
    * - 4
      - Currents from the constant-gm reference rise by half at ff 125 C, so a budget held at tt is exceeded there.
      - serious
@@ -39,12 +39,12 @@ First review
      - A constant-gm injection current raises V_LS at ff 125 C, and the level-shift pfet runs out of Vsd.
      - serious
      - The level shift uses a flat V/R current.
-     - The level shift is not built yet. Rows ``startup_core`` and ``thd`` of ``signoff/biquad_lp.toml`` at ff_hot will cover it.
+     - Row ``startup_core`` of ``signoff/biquad_lp.toml`` (node b 1.198 V to 1.199 V at every corner) and row ``thd``, on the schematic (``signoff sim signoff/biquad_lp.toml ... --schematic``); the layout is not drawn yet. The level shift's flat current holds V_LS at VCM/3 at every corner.
    * - 6
      - A 20 MHz VDBA pole gives f0_ratio = 0.937.
      - serious
      - The transconductor's phase at f0 is held by a row of the vdba block (second review, case 2).
-     - Row ``phase`` of ``signoff/vdba.toml``. The low-pass block is not built yet, and row ``f0_ratio`` of ``signoff/biquad_lp.toml`` will cover the filter.
+     - Row ``phase`` of ``signoff/vdba.toml``, and row ``f0_ratio`` of ``signoff/biquad_lp.toml``, met on the schematic (``signoff sim signoff/biquad_lp.toml ... --schematic``); the layout is not drawn yet: 0.956 (ff_cold) to 0.986.
    * - 7
      - With x of 3 or more, halving the pair width moves K too little and the fault passes.
      - moderate
@@ -54,7 +54,7 @@ First review
      - A bench runs one corner, so k_spread cannot come from one run.
      - moderate
      - A command bench reruns K at every corner.
-     - The low-pass block and its command bench are not built yet. The stretch row ``k_spread`` of ``signoff/biquad_lp.toml`` will cover it (``illquad:stretch:biquad_lp:k_spread`` on ``signoff/pending``).
+     - The command bench ``spread`` of ``signoff/biquad_lp.toml`` runs K at every corner of the limits file, tested against the ac bench's per-corner gains in ``tests/test_lp_benches.tcl``. The stretch row ``k_spread`` is missed on the schematic, 6.70 % (``illquad:stretch:biquad_lp:k_spread`` on ``signoff/pending``).
    * - 9
      - The first lock named a passive corner that the kit lacks.
      - moderate
@@ -74,7 +74,7 @@ First review
      - The bare n-input replica adds 78 uVrms at the output.
      - serious
      - The replica is filtered by 1 MOhm to 2 MOhm and 20 pF.
-     - The n-input reference is not built yet. Row ``noise`` of ``signoff/biquad_lp.toml`` will cover it.
+     - The n-input reference ``vn_ref`` filters its replica into VN, and row ``noise`` of ``signoff/biquad_lp.toml`` is met on the schematic (``signoff sim signoff/biquad_lp.toml ... --schematic``); the layout is not drawn yet (194.0 uVrms at ss_hot).
    * - 13
      - The transconductor's noise was estimated at 23 nV/rtHz, and the probes give 32 nV/rtHz to 77 nV/rtHz.
      - serious
@@ -122,12 +122,12 @@ Second review
      - The beta multiplier has a state with no current, and every bench starts from a DC solution that can land on the live state. With the start-up injector's gate tied to VSS, the gm bench still meets k and supply at ss_cold while the reference stays off at power-up.
      - serious
      - A power-up bench ramps VDD from 0 V with every node at 0 V and holds the settled supply current (60 uA to 220 uA) and the nfet bias line (0.5 V to 1.0 V) at every corner, on the extracted netlist. The start-up is a diode from BP to the unit's gate, which conducts only in the zero state, so the zero state is no DC solution either.
-     - Rows ``startup_supply`` and ``startup_bias`` of ``signoff/vdba.toml``, and its fault ``startup_disabled``, which ties the diode's gate to VSS and fails at all seven corners. The V/R generator of the level shift is not built yet, and its own start-up case is on the pending list.
+     - Rows ``startup_supply`` and ``startup_bias`` of ``signoff/vdba.toml``, and its fault ``startup_disabled``, which ties the diode's gate to VSS and fails at all seven corners. The V/R generator of the level shift has no zero-current state, and its own row ``generator_powerup`` of ``signoff/biquad_lp_check.toml`` holds node b less VCM after power-up at 0.298 V to 0.299 V, run by ``make check-schematic``.
    * - 2
      - With a one-pole lag at fp, the low-pass phase crosses -90 degrees at f0/sqrt(1 + 3 f0/fp), not at the pole frequency. At fp = 50 MHz that is 0.956 against the limit of 0.95.
      - serious
      - f0_ratio of 0.95 needs fp of 44 MHz or more, a lag of 2.06 degrees at f0. The transconductor is given half of it, a row of its own holding the phase of Gm at 1.59 MHz to -1.0 degree or less lag. The rest is for the TIA and node B.
-     - Row ``phase`` of ``signoff/vdba.toml``. The TIA is not built yet, and row ``f0_ratio`` of ``signoff/biquad_lp.toml`` will cover its share.
+     - Row ``phase`` of ``signoff/vdba.toml``, and row ``f0_ratio`` of ``signoff/biquad_lp.toml`` with the TIA and the lead, met on the schematic (``signoff sim signoff/biquad_lp.toml ... --schematic``); the layout is not drawn yet.
 
 Review of the follower-held mirror
 ----------------------------------
@@ -145,7 +145,7 @@ Review of the follower-held mirror
      - The probe of the follower-held mirror ran the kit's ss and ff transistors with nominal passives. At the locked ff_hot corner (low passives) its sizing draws 222.8 uA against the row of 220 uA.
      - serious
      - Every run of the vdba block uses the locked corners, with high passives at ss and low ones at ff, and the crossings add the other pairings. The block is sized to draw the least it can at ff_hot for its THD (see finding 20).
-     - ``gm.idd_ua`` at the seven corners of ``signoff run signoff/vdba.toml`` and at the four crossings of ``make crossings``. The low-pass block is not built yet, and row ``supply`` of ``signoff/biquad_lp.toml`` will cover the filter.
+     - ``gm.idd_ua`` at the seven corners of ``signoff run signoff/vdba.toml`` and at the four crossings of ``make crossings``, and row ``supply`` of ``signoff/biquad_lp.toml``, missed on the schematic (``signoff sim signoff/biquad_lp.toml ... --schematic``); the layout is not drawn yet: 316.3 uA at ff_hot (``biquad_lp:spec:supply`` on ``signoff/pending``).
    * - 20
      - At the real core level (1.2 V at 1.8 V, 1.155 V at 1.71 V) the probe's THD falls to -40.4 dB at the cold corners, and the tail leaves saturation at 1.71 V.
      - serious
@@ -155,7 +155,7 @@ Review of the follower-held mirror
      - The lag table reported the natural frequency of the pole pair, while the ac bench measures the -90 degree crossing, which a lag moves about twice as far.
      - serious
      - The phase of Gm at 1.59 MHz is held by the own row ``phase`` (-1.0 degree or better), and the mirror loop is compensated so that its lag stays inside it. illquad predicts the phase of Gm at 1.59 MHz at every corner from its tables.
-     - Row ``phase`` of ``signoff/vdba.toml``, and ``tests/test_vdba_sizing.tcl``, which holds illquad's predicted phase within 0.2 degree of the gm bench on the schematic at every corner (at most 0.094 degree apart, at tt_hot). The low-pass block is not built yet, so illquad does not predict the filter's f0_ratio, and row ``f0_ratio`` of ``signoff/biquad_lp.toml`` will cover the filter's part.
+     - Row ``phase`` of ``signoff/vdba.toml``, ``tests/test_vdba_sizing.tcl`` for illquad's predicted phase of Gm, and ``tests/test_lp_agreement.tcl``, which holds ``bin/illquad lp``'s f0_ratio, measured at the -90 degree crossing, within 5 % of the ac bench on the schematic at every corner (at most 1.71 % apart, at ff_cold).
    * - 22
      - At the pair's moderate inversion the halved-W fault lowers K by about a tenth, so Q = 1/(3 - K) can stay at 0.64 or above at a slow corner.
      - moderate
@@ -165,7 +165,7 @@ Review of the follower-held mirror
      - The TIA's noise line needs about 47 uA in its first stage, while its supply line is 30 uA.
      - serious
      - The TIA is to be sized from the gm/ID tables for its noise line, with its current taken from other lines. The vdba block's follower is already biased by a small sink from the reference instead of its 20 kOhm resistor.
-     - The TIA is not built yet. Rows ``noise`` and ``supply`` of ``signoff/biquad_lp.toml`` at ss_hot and ff_hot will cover it, and its sizing is listed as ``illquad:device_sizing`` on ``signoff/pending``.
+     - ``bin/illquad tia`` sizes the TIA's pair for 85 uVrms of the noise row at 125 C and holds its supply near 61.5 uA at ff_hot. On the schematic the filter meets row ``noise`` (194.0 uVrms at ss_hot) and misses row ``supply`` (316.3 uA at ff_hot), both on ``signoff/pending``; the layout is not drawn yet.
 
 Review of the whole-filter probe
 --------------------------------
