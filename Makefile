@@ -41,11 +41,12 @@ check-guard: build/gds/vdba.gds
 	exit $$status
 
 # schematic checks of the design review at every corner: the mirror's loop
-# margin and each device's saturation margin over the swing
+# margin and each device's saturation margin over the swing, and the low-pass
+# block's loop, generator power-up and supply and noise shares
 .PHONY: check-schematic
 check-schematic: netlist
 	signoff sim signoff/vdba_check.toml loop check --schematic --samples 0
-	signoff sim signoff/biquad_lp_check.toml loop generator_powerup --schematic --samples 0
+	signoff sim signoff/biquad_lp_check.toml loop generator_powerup shares --schematic --samples 0
 
 # gm/ID tables of the nfet and pfet at every corner, JOBS ngspice runs at a time
 JOBS ?= $(shell nproc)
