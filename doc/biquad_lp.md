@@ -67,6 +67,50 @@ The rows that miss on the schematic, each listed on `signoff/pending`:
 
 Every other binding row is met at every corner, with thin margins in Q at ff_hot (0.645 against 0.64), gain at ff_hot (3.54 dB against 3.5) and f0_ratio at ff_cold (0.956 against 0.95), before extraction takes some Gm and adds node capacitance.
 
+### Supply and noise by part
+
+From `signoff sim signoff/biquad_lp_check.toml shares --schematic --samples 0`, and for ss 125 C with low passives, the case that draws the most, `signoff sim signoff/biquad_lp_crossings.toml shares --schematic --samples 0 --corner ss_hot_low_passives`. The bench rebuilds the top level with one supply a part beside the real block and fails when the parts' sum differs from the block's own supply by more than 0.1 %.
+
+| Supply (µA) | tt | ff_hot | ss 125 C, low passives |
+|---|---|---|---|
+| vdba | 149.1 | 216.2 | 224.2 |
+| tia | 37.3 | 60.6 | 54.4 |
+| level_shift | 32.1 | 35.6 | 36.1 |
+| vn_ref | 3.7 | 4.1 | 4.1 |
+| Total | 222.2 | 316.3 | 318.9 |
+
+| Output noise, 1 kHz to 10 MHz (µVrms) | tt | ss_hot | Share of the power at ss_hot |
+|---|---|---|---|
+| vdba: the pair | 92.6 | 108.8 | 31.5 % |
+| vdba: the degeneration | 67.8 | 77.4 | 15.9 % |
+| vdba: the mirror | 67.1 | 76.8 | 15.7 % |
+| vdba: tail sink, follower, reference, tail filter | 19.0 | 27.2 | 1.9 % |
+| tia: R5 | 44.5 | 51.2 | 7.0 % |
+| tia: the opamp | 68.7 | 78.7 | 16.5 % |
+| R1 | 26.4 | 28.9 | 2.2 % |
+| R2 | 38.4 | 42.9 | 4.9 % |
+| level_shift: the source | 26.2 | 28.0 | 2.1 % |
+| level_shift: generator and gate-line filter | 16.1 | 19.1 | 1.0 % |
+| vn_ref: replica and VN filter | 20.4 | 23.6 | 1.5 % |
+| Total | 168.1 | 194.0 | |
+
+The vdba carries 65 % of the noise power at ss_hot and 68 % of the supply at ff_hot, so the two rows trade through its Gm, and the study of the filter works on that trade.
+
+### Crossings
+
+From `signoff sim signoff/biquad_lp_crossings.toml op ac thd noise --schematic --samples 0 --corner ss_cold_1v71,ff_hot_1v71,ss_cold_low_passives,ss_hot_low_passives,ff_hot_high_passives`, run outside CI:
+
+| Figure | ss −40 C, 1.71 V | ff 125 C, 1.71 V | ss −40 C, low passives | ss 125 C, low passives | ff 125 C, high passives |
+|---|---|---|---|---|---|
+| Supply (µA) | 162.0 | **308.2** | 226.9 | **318.9** | 234.8 |
+| f0_ratio | 0.965 | 0.985 | 0.960 | 0.967 | 0.967 |
+| Q | 0.741 | 0.656 | 0.719 | 0.677 | 0.651 |
+| Gain (dB) | 4.08 | 3.52 | 3.81 | 3.54 | 3.95 |
+| THD (dB) | **−39.38** | −45.92 | −43.13 | −46.30 | −40.18 |
+| Noise (µVrms) | 148.3 | 185.9 | 147.5 | 188.3 | 183.4 |
+
+The TIA's loop margin (62.1° to 91.7°) and the power-up rows hold there too. `make crossings` does not run the low-pass block yet, because its script reads only rows judged after extraction.
+
 ### Own rows
 
 | Row | Configuration | Figure | Limit | Reason |
