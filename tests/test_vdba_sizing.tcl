@@ -58,7 +58,7 @@ proc scratch_copy {name own_tables} {
     set folder [file join $::work $name]
     file mkdir [file join $folder benches] [file join $folder signoff] [file join $folder build tables]
     file copy [file join $::root bin] [file join $::root lib] $folder
-    file copy [file join $::root benches noise_model.tcl] [file join $folder benches]
+    file copy [file join $::root benches noise_model.tcl] [file join $::root benches loop.tcl] [file join $folder benches]
     file copy [file join $::root signoff vdba.limits.toml] [file join $folder signoff]
     file copy [file join $::root build tables resistor] [file join $folder build tables]
     foreach table [glob -directory [file join $::root build tables] *.lut] {
