@@ -14,12 +14,12 @@ include xschem/netlist.mk
 xschem/demo_mirror.sch xschem/demo_mirror.sym: xschem/example.params
 xschem/demo.sch xschem/demo.sym: xschem/example.params xschem/demo_mirror.sym
 netlist/demo.spice: xschem/demo_mirror.sch
-xschem/cgm_ref.sch xschem/cgm_ref.sym xschem/vdba_gm.sch xschem/vdba_gm.sym xschem/vdba_r5.sch xschem/vdba_r5.sym: xschem/vdba.params
+xschem/cgm_ref.sch xschem/cgm_ref.sym xschem/vdba_gm.sch xschem/vdba_gm.sym xschem/vdba_r5.sch xschem/vdba_r5.sym: xschem/vdba.params xschem/unit_chain.tcl
 xschem/vdba.sch xschem/vdba.sym: xschem/vdba.params xschem/cgm_ref.sym xschem/vdba_gm.sym
 netlist/vdba.spice: xschem/cgm_ref.sch xschem/vdba_gm.sch
-xschem/level_shift.sch xschem/level_shift.sym xschem/vn_ref.sch xschem/vn_ref.sym: xschem/vdba.params xschem/level_shift.params
-xschem/tia.sch xschem/tia.sym: xschem/vdba.params xschem/tia.params
-xschem/biquad_lp.sch xschem/biquad_lp.sym: xschem/vdba.params xschem/biquad_lp.params xschem/vdba.sym xschem/tia.sym xschem/level_shift.sym xschem/vn_ref.sym
+xschem/level_shift.sch xschem/level_shift.sym xschem/vn_ref.sch xschem/vn_ref.sym: xschem/vdba.params xschem/level_shift.params xschem/unit_chain.tcl
+xschem/tia.sch xschem/tia.sym: xschem/vdba.params xschem/tia.params xschem/unit_chain.tcl
+xschem/biquad_lp.sch xschem/biquad_lp.sym: xschem/vdba.params xschem/biquad_lp.params xschem/unit_chain.tcl xschem/vdba.sym xschem/tia.sym xschem/level_shift.sym xschem/vn_ref.sym
 netlist/biquad_lp.spice: xschem/cgm_ref.sch xschem/vdba_gm.sch xschem/vdba.sch xschem/tia.sch xschem/level_shift.sch xschem/vn_ref.sch
 
 # sign-off of every configuration, whole
