@@ -11,21 +11,20 @@ proc check {name condition detail} {
 
 # run bin/illquad in the test's folder, giving status, stdout and stderr
 proc illquad {arguments} {
+    return [illquad_at $::root $arguments]
+}
+
+# run the bin/illquad of a copy of the project, giving status, stdout and stderr
+proc illquad_at {folder arguments} {
     set output_file [file join $::work stdout.txt]
     set error_file [file join $::work stderr.txt]
-    set status [catch {exec tclsh [file join $::root bin illquad] {*}$arguments > $output_file 2> $error_file} problem options]
+    set status [catch {exec tclsh [file join $folder bin illquad] {*}$arguments > $output_file 2> $error_file} problem options]
     if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
         set status [lindex [dict get $options -errorcode] 2]
     } elseif {$status} {
         set status -1
     }
-    set texts {}
-    foreach path [list $output_file $error_file] {
-        set channel [open $path]
-        lappend texts [string trim [read $channel]]
-        close $channel
-    }
-    return [list $status {*}$texts]
+    return [list $status [string trim [read_text $output_file]] [string trim [read_text $error_file]]]
 }
 
 # text of a file

@@ -26,19 +26,6 @@ set tolerances {
     lag_deg {absolute 0.5 lag_deg}
 }
 
-# run the bin/illquad of a copy of the project, giving status, stdout and stderr
-proc illquad_at {folder arguments} {
-    set output_file [file join $::work stdout.txt]
-    set error_file [file join $::work stderr.txt]
-    set status [catch {exec tclsh [file join $folder bin illquad] {*}$arguments > $output_file 2> $error_file} problem options]
-    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } elseif {$status} {
-        set status -1
-    }
-    return [list $status [string trim [read_text $output_file]] [string trim [read_text $error_file]]]
-}
-
 # whether every line of an output is a line of progress
 proc only_progress {output} {
     foreach line [split $output \n] {
