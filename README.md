@@ -91,7 +91,7 @@ As built, R5 is whole units of the vdba block's resistor (2.028 kOhm each at tt)
 
 You need the SKY130 kit (`sky130A` under `$PDK_ROOT`, which defaults to `/opt/pdk`), ngspice, xschem 3.4, Magic 8.3, Netgen, KLayout with its Python module (`$PYTHON_EXE`, which defaults to `/opt/eda/bin/python3`), tclsh 8.6 with tcllib, pytest and sympy, and the sign-off command `signoff`.
 
-To install, run `bash .ci/run`. It installs the Debian packages (tcl, tcllib) and the PyPI packages (pytest, sympy) and checks that the tools are on the path, and then goes on as CI does: it builds the gm/ID tables, runs the tests, rebuilds every netlist and layout, and signs off both configurations, which took 790 s on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, while other jobs shared the machine). The EDA tools and the kit themselves are not installed by it.
+To install, run `bash .ci/run`. It installs the Debian packages (tcl, tcllib) and the PyPI packages (pytest, sympy) and checks that the tools are on the path, and then goes on as CI does: it builds the gm/ID tables, runs the tests, rebuilds every netlist and layout, and signs off both configurations, which took 1194 s on two cores (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, while other jobs shared the machine). The EDA tools and the kit themselves are not installed by it.
 
 `signoff` is the project's sign-off. It runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists at every corner of the specification and in mismatch samples, and holds each figure against the specification's table. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in [signoff/pending](signoff/pending), which holds every figure not yet met and every part of the statement of work not yet built, each with its reason.
 
