@@ -129,48 +129,6 @@ proc illquad::biquad::predict {filter} {
         q [expr {$magnitude_f0/$magnitude_passband}] gain_db [expr {20*log10($magnitude_passband)}]]
 }
 
-# capacitance of one square cap_mim_m3_1 unit at a corner, from ngspice, cached under build/tables
-proc illquad::biquad::mim_capacitance {corner side} {
-    variable capacitance
-    set key "$corner $side"
-    if {[info exists capacitance($key)]} {
-        return $capacitance($key)
-    }
-    set folder [file join $illquad::vdba::root build tables mim ${corner}_$side]
-    set log [file join $folder run.log]
-    if {![file exists $log]} {
-        file mkdir $folder
-        set channel [open [file join $folder run.sp] w]
-        puts $channel "* One MiM unit of $side um at $corner"
-        puts $channel [illquad::vdba::header $corner]
-        puts $channel "vc c 0 dc 0 ac 1"
-        puts $channel "xc c 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side mf=1 m=1"
-        puts $channel ".control"
-        puts $channel "set num_threads=1"
-        puts $channel "ac lin 1 1e6 1e6"
-        puts $channel "let unit_f = imag(-i(vc))/(2*pi*1e6)"
-        puts $channel "echo \"unit_f = \$&unit_f\""
-        puts $channel ".endc"
-        puts $channel ".end"
-        close $channel
-        if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log.part 2>&1 && mv run.log.part run.log"} problem]} {
-            return -code error -errorcode {ILLQUAD RUN} "ngspice failed on the MiM unit at $corner, see [file join $folder run.log.part]"
-        }
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set rebuild "delete its folder (rm -r $folder) and run again to rebuild it"
-    if {![regexp -line {^unit_f = (\S+)\s*$} $text -> value]} {
-        illquad::refuse "the MiM unit cache $log has no line 'unit_f = VALUE': $rebuild"
-    }
-    if {![illquad::vdba::finite $value] || $value <= 0} {
-        illquad::refuse "the MiM unit cache $log gives unit_f = $value, not a capacitance above zero: $rebuild"
-    }
-    set capacitance($key) $value
-    return $value
-}
-
 # params of a file as a dict, read in a child interpreter
 proc illquad::biquad::read_params {path} {
     if {![file exists $path]} {
@@ -204,11 +162,11 @@ proc illquad::biquad::read_params {path} {
 proc illquad::biquad::filter_at {corner sizes vdba tia {ca 0.0}} {
     dict with sizes {}
     set unit [illquad::vdba::unit_resistance $corner]
-    set cap [expr {$cap_units*[mim_capacitance $corner $cap_side]}]
+    set cap [expr {$cap_units*[illquad::tia::mim $cap_side $corner]}]
     return [dict create r1 [expr {$r1_units*$unit}] r2 [expr {$r2_units*$unit}] c3 $cap c4 $cap \
         ca $ca cb [expr {[dict get $vdba cin_pf]*1e-12}] \
         gm [expr {[dict get $vdba gm_us]*1e-6}] x [dict get $vdba x] \
-        rd [expr {2*$degeneration_half_units*$unit}] clead [mim_capacitance $corner $lead_side] \
+        rd [expr {2*$degeneration_half_units*$unit}] clead [illquad::tia::mim $lead_side $corner] \
         r5 [expr {$r5_units*$unit}] cf 0.0 \
         vdba_lag_deg [expr {-[dict get $vdba phase_deg]}] tia_lag_deg [expr {-[dict get $tia lag_deg]}]]
 }

@@ -123,7 +123,7 @@ From `signoff sim signoff/biquad_lp_check.toml loop generator_powerup --schemati
 
 ## illquad's prediction
 
-`bin/illquad lp` predicts f0_ratio, Q and the gain at every corner from the params files: Gm, x, the lag of Gm and the capacitance at VP from the vdba's prediction, the lag of Vw/Iz from the TIA's, the drains of the level-shift source at node a, the lead across the degeneration, and R1, R2, C3, C4 and the lead from ngspice runs of one unit at the corner. The model finds the −90° crossing of the full transfer function, as the ac bench does. `make test` compares it with the ac bench on the schematic (`tests/test_lp_agreement.tcl`):
+`bin/illquad lp` predicts f0_ratio, Q and the gain at every corner from the params files: Gm, x, the lag of Gm and the capacitance at VP from the vdba's prediction, the lag of Vw/Iz from the TIA's, the drains of the level-shift source at node a, the lead across the degeneration, R1 and R2 from an ngspice run of one resistor unit at the corner, and C3, C4 and the lead from the kit's MiM parameters at the corner. The model finds the −90° crossing of the full transfer function, as the ac bench does. `make test` compares it with the ac bench on the schematic (`tests/test_lp_agreement.tcl`):
 
 | Corner | f0_ratio, illquad | f0_ratio, bench | Error | Q, illquad | Q, bench | Error |
 |---|---|---|---|---|---|---|
