@@ -274,3 +274,21 @@ This review ran ``.ci/run`` on a clean clone, used ``bin/illquad`` as a new user
      - serious
      - illquad states the range that the kit and the vdba block build and refuses outside it, gives one line for any bad input, and raises K by the corners and the greatest mismatch sample of ``make long`` before the stability check.
      - ``tests/test_illquad.tcl`` with ``tests/cases/illquad/bad_input.txt``. The Q0 = 10 and Q0 = 50 paper sets are now refused and listed as misses.
+
+Review of the low-pass datasheet
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The datasheet gave no supply range, VCM source or stop band, yet the filter leaves rows at 1.89 V or with a divider for VCM.
+     - moderate
+     - The Ports table and the section Stop band state them.
+     - Documents only.

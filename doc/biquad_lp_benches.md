@@ -1,6 +1,6 @@
 # Benches of the low-pass block
 
-The benches of `signoff/biquad_lp.toml` hold the `biquad_lp` cell (pins VIN VOUT VCM VDD VSS) in the same environment: VDD from {vdd}, VCM from vdd/2, VIN at VCM from an ideal source and VOUT loaded with 2 pF. None sets a temperature or a seed. They read the top-level nets and their own sources only, so they run on the schematic and on the extracted netlist alike. The exception is the power-up bench, which reads node b (as `xdut.b`) because its row is defined there. You run one with
+The benches of `signoff/biquad_lp.toml` hold the `biquad_lp` cell (pins VIN VOUT VCM VDD VSS) in the same environment: VDD from {vdd}, VCM from an ideal source at vdd/2, VIN at VCM from an ideal source and VOUT loaded with 2 pF. None sets a temperature or a seed. They read the top-level nets and their own sources only, so they run on the schematic and on the extracted netlist alike. The exception is the power-up bench, which reads node b (as `xdut.b`) because its row is defined there. You run one with
 
     signoff sim signoff/biquad_lp.toml NAME --schematic --corner tt --samples 0
 
