@@ -288,7 +288,7 @@ Review of the low-pass datasheet
      - Fix
      - Covered by
    * - 1
-     - The datasheet gave no supply range, VCM source or stop band, yet the filter leaves rows at 1.89 V or with a divider for VCM.
+     - The datasheet gave no supply range, VCM source or stop band, and the filter leaves rows at 1.89 V or on a divider.
      - moderate
-     - The Ports table and the section Stop band state them.
-     - Documents only.
+     - The datasheet states them.
+     - None. Benches run 1.71 V to 1.8 V with an ideal VCM.

@@ -8,8 +8,8 @@
 |---|---|---|
 | VIN | input | signal, DC level VCM, from a low-impedance source; it carries only the mismatch of the level shift's source and sink (−0.20 µA to +0.04 µA) |
 | VOUT | output | the VDBA's w terminal, DC level VCM, loaded by 2 pF in every bench |
-| VCM | input | mid-rail reference, 0.9 V at VDD = 1.8 V; it carries no DC current. The noise and ripple of VCM reach VOUT, and every figure on this page is with an ideal VCM, so feed it from a quiet, low-impedance reference. An undecoupled resistor divider of VDD takes the output noise over its row at ss 125 C and passes much of the ripple on VDD to VOUT. |
-| VDD | supply | 1.8 V. The rows are judged at 1.8 V, and the crossings run at 1.71 V. Above 1.8 V the filter is not specified, and at 1.89 V and ff 125 C its Q and f0_ratio fall below their rows. |
+| VCM | input | mid-rail reference, 0.9 V at VDD = 1.8 V; it carries no DC current. The noise and ripple of VCM reach VOUT, and every figure on this page is with an ideal VCM, so feed it from a quiet, low-impedance reference. An undecoupled resistor divider of VDD takes the output noise over its row at ss 125 C and passes much of the ripple on VDD to VOUT (runs outside the project's benches). |
+| VDD | supply | 1.8 V. The rows are judged at 1.8 V, and the crossings run at 1.71 V. Above 1.8 V the filter is not specified, and at 1.89 V and ff 125 C its Q and f0_ratio fall below their rows (a run outside the project's benches). |
 | VSS | supply | 0 V, also the substrate |
 
 ## Circuit
@@ -32,7 +32,7 @@ The TIA lags by 5.0° to 8.9° at 1.59 MHz and Gm by 0.4° to 0.6°, and every d
 
 ### Stop band
 
-Above a few times f0 the response stops falling. Above the TIA's loop crossover (see [Sizing the vdba block from gm/ID tables](sizing.md), section The loop in the filter), node a reaches VOUT through C4, so the stop band levels off far short of a second-order roll-off. An alias band or interferer well above f0 needs a filter of its own ahead of this one.
+Above a few times f0 the response stops falling. Above the TIA's loop crossover (see [Sizing the vdba block from gm/ID tables](sizing.md), section The loop in the filter), node a reaches VOUT through C4, so the stop band levels off far short of a second-order roll-off. An alias band or interferer well above f0 needs a filter of its own ahead of this one. The ac bench sweeps to 100 MHz but reads no figure above f0, so no row measures the stop band.
 
 ### Level shift and n-input reference
 
