@@ -288,7 +288,7 @@ Review of the low-pass datasheet
      - Fix
      - Covered by
    * - 1
-     - The datasheet gave no supply range, VCM source or stop band, and the filter leaves rows at 1.89 V or on a divider.
+     - No supply range, VCM source or stop band was given, and the filter leaves rows at 1.89 V or on a divider.
      - moderate
      - The datasheet states them.
      - None. Benches run 1.71 V to 1.8 V with an ideal VCM.
